@@ -1,0 +1,29 @@
+portlase track: settled levels after a '1' to '0' step
+.param monitor_gain=0.08
+
+.include spice/portlase.spice
+.include build/rtl/sequencer_model.spice
+.include benches/models/laser.spice
+.include benches/models/board.spice
+.include benches/patterns/track.spice
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vanode anode 0 {vdd}
+xlaser anode ldk pd laser eta={monitor_gain}
+edata din_source 0 data_level 0 {vdd}
+vtest test_source 0 0
+vtclk tclk_source 0 0
+
+.options method=gear reltol=1e-4 rshunt=1e10
+.tran 0.5n 2.6u
+
+.control
+save i(v.xlaser.vmonitor) i(vset1) i(vset0) i(v.xlaser.vdrive)
+run
+
+wrdata track.txt i(v.xlaser.vmonitor) i(vset1) i(vset0) i(v.xlaser.vdrive)
+.endc
+
+.include benches/models/pins_tran.spice
+.end

@@ -1,0 +1,79 @@
+* sink unit cell for both replicas, kept equal to the sink's own unit
+.param replica_w=30u replica_ng=2 replica_l=0.45u
+.param replica_rw=2u replica_rl=10.5u
+
+.subckt window vdd vss vddl ib iwin tmode gate in_window
+
+* iwin diode, 32 units of 8 uA, gm/id 8
+xwin_diode iwin iwin vss vss sg13_hv_nmos w=6.6u l=2u ng=1 m=32
+* one unit to the pmos diode, its drain lowered by a diode to match the master's vds
+xwin_copy feed_low iwin vss vss sg13_hv_nmos w=6.6u l=2u ng=1
+xwin_level feed feed feed_low vss sg13_hv_nmos w=6.6u l=2u ng=1
+
+* pmos diode and outputs, 4 uA units, gm/id 8
+xfeed_diode feed feed vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=2
+xfeed_high threshold_high feed vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=80
+xfeed_low threshold_low feed vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=5
+
+* sink replicas at 32 mA and 2 mA
+xreplica_high threshold_high threshold_high source_high vss sg13_hv_nmos w={replica_w} l={replica_l} ng={replica_ng}
+xdegen_high source_high vss vss rppd w={replica_rw} l={replica_rl}
+xreplica_low threshold_low threshold_low source_low vss sg13_hv_nmos w={replica_w} l={replica_l} ng={replica_ng}
+xdegen_low source_low vss vss rppd w={replica_rw} l={replica_rl}
+
+* comparator bias, switched by tmode, 5 uA per branch at gm/id 10
+xbias ib ib vss vss sg13_hv_nmos w=10u l=1u ng=1
+xbias_copy bias_switch ib vss vss sg13_hv_nmos w=5u l=1u ng=1
+xbias_enable bias_p tmode bias_switch vss sg13_hv_nmos w=2u l=0.45u ng=1
+xbias_p bias_p bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xtail_high tail_high bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xtail_low tail_low bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+
+* upper comparator, output low while gate is below threshold_high
+* small pair at gm/id 15 keeps the gate load light
+xhigh_gate high_diode gate tail_high tail_high sg13_hv_pmos w=4u l=0.45u ng=1
+xhigh_ref high_out threshold_high tail_high tail_high sg13_hv_pmos w=4u l=0.45u ng=1
+xhigh_mirror high_diode high_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
+xhigh_load high_out high_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
+
+* lower comparator, output low while gate is above threshold_low
+xlow_ref low_diode threshold_low tail_low tail_low sg13_hv_pmos w=4u l=0.45u ng=1
+xlow_gate low_out gate tail_low tail_low sg13_hv_pmos w=4u l=0.45u ng=1
+xlow_mirror low_diode low_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
+xlow_load low_out low_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
+
+* second stages, rail to rail, low while gate is outside
+* twice the mirror width at twice its current for no systematic offset
+xhigh_stage below_high high_out vss vss sg13_hv_nmos w=4u l=1u ng=1
+xhigh_stage_load below_high bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+xlow_stage above_low low_out vss vss sg13_hv_nmos w=4u l=1u ng=1
+xlow_stage_load above_low bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
+
+* parked while off, so no gate below floats and nothing is read as inside
+xmode_inv_p tmode_b tmode vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xmode_inv_n tmode_b tmode vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xbias_off bias_p tmode vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xhigh_park high_out tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xlow_park low_out tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xhigh_stage_park below_high tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xlow_stage_park above_low tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* decision
+xand_p1 inside_b below_high vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xand_p2 inside_b above_low vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xand_p3 inside_b tmode vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xand_n1 inside_b below_high and_mid vss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xand_n2 and_mid above_low and_low vss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xand_n3 and_low tmode vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xinside_p inside inside_b vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xinside_n inside inside_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* shift down to vddl, hv pull-downs against lv keepers
+xdown_pull shift_x inside vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xdown_pull_b shift_y inside_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xdown_keep shift_x shift_y vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
+xdown_keep_b shift_y shift_x vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1
+xout_p in_window shift_x vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1
+xout_n in_window shift_x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+.ends window

@@ -1,0 +1,160 @@
+import math
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+from portlase import measure, post
+from portlase.patterns import BIT_PERIOD, PATTERNS, prbs7, pwl_points
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def write_wrdata(path, time, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+class ExtinctionRatio(unittest.TestCase):
+    def test_tested_currents_give_10_35_db(self):
+        lowest, highest = measure.extinction_ratio_db([1.03e-3], [95e-6])
+        self.assertAlmostEqual(lowest, 10.351, places=3)
+        self.assertAlmostEqual(highest, 10.351, places=3)
+
+    def test_worst_pairs_in_either_order(self):
+        for ones, zeros in (([1.0e-3, 1.1e-3], [100e-6, 90e-6]),
+                            ([1.1e-3, 1.0e-3], [90e-6, 100e-6])):
+            lowest, highest = measure.extinction_ratio_db(ones, zeros)
+            self.assertAlmostEqual(lowest, 10.0, places=6)
+            self.assertAlmostEqual(highest, 10 * math.log10(1.1e-3 / 90e-6), places=6)
+
+    def test_empty_or_negative_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.extinction_ratio_db([], [1e-4])
+        with self.assertRaises(measure.MeasureError):
+            measure.extinction_ratio_db([1e-3], [-1e-6])
+
+
+class Samples(unittest.TestCase):
+    def test_sample_at_eighty_percent_of_each_bit(self):
+        bits = [1, 0, 1, 1, 0]
+        time = np.linspace(0, len(bits) * BIT_PERIOD, 5001)
+        phase = (time % BIT_PERIOD) / BIT_PERIOD
+        level = np.array(bits + [bits[-1]])[np.minimum((time // BIT_PERIOD).astype(int), len(bits))]
+        # a ramp inside each bit tells the sampled instant from its mirror at 20%
+        values = level * phase + 2
+        ones, zeros = measure.bit_samples(time, values, bits, BIT_PERIOD)
+        np.testing.assert_allclose(ones, [2.8, 2.8, 2.8], atol=1e-3)
+        np.testing.assert_allclose(zeros, [2.0, 2.0], atol=1e-3)
+
+    def test_bits_beyond_the_waveform_fail(self):
+        time = np.linspace(0, 2 * BIT_PERIOD, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.bit_samples(time, np.ones_like(time), [1, 0, 1], BIT_PERIOD)
+
+    def test_worst_error_in_either_order(self):
+        for samples in ([1.0, 1.05, 0.97], [0.97, 1.05, 1.0]):
+            self.assertAlmostEqual(measure.worst_error_pct(samples, 1.0), 5.0)
+        self.assertAlmostEqual(measure.worst_error_pct([0.5], 1.0), 50.0)
+
+    def test_window_average_of_a_ramp(self):
+        time = np.linspace(0, 1, 101)
+        self.assertAlmostEqual(measure.window_average(time, time, 0.2, 0.6), 0.4)
+
+
+class Files(unittest.TestCase):
+    def test_wrdata_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "run.txt"
+            time = np.linspace(0, 1e-6, 11)
+            write_wrdata(path, time, [time * 2, time * 3])
+            read_time, waves = measure.read_wrdata(path, ["a", "b"])
+            np.testing.assert_allclose(waves["b"], time * 3)
+            np.testing.assert_allclose(read_time, time)
+
+    def test_missing_garbled_or_short_files_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            folder = pathlib.Path(folder)
+            with self.assertRaises(measure.MeasureError):
+                measure.read_wrdata(folder / "absent.txt", ["a"])
+            (folder / "garbled.txt").write_text("0 1\n1e-9 not-a-number\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_wrdata(folder / "garbled.txt", ["a"])
+            write_wrdata(folder / "narrow.txt", np.linspace(0, 1, 5), [np.ones(5)])
+            with self.assertRaises(measure.MeasureError):
+                measure.read_wrdata(folder / "narrow.txt", ["a", "b"])
+
+
+class Benches(unittest.TestCase):
+    def run_post(self, bench, time, waves):
+        with tempfile.TemporaryDirectory() as folder:
+            write_wrdata(pathlib.Path(folder) / f"{bench}.txt", time,
+                         [waves[name] for name in post.COLUMNS])
+            return subprocess.run([sys.executable, "-m", "portlase.post", bench, folder],
+                                  cwd=ROOT, capture_output=True, text=True)
+
+    def ideal_monitor(self, bits, one, zero):
+        time = np.linspace(0, len(bits) * BIT_PERIOD, 40 * len(bits) + 1)
+        index = np.minimum((time // BIT_PERIOD).astype(int), len(bits) - 1)
+        return time, np.where(np.asarray(bits)[index] == 1, one, zero)
+
+    def test_prbs7_of_ideal_levels(self):
+        time, monitor = self.ideal_monitor(PATTERNS["prbs7"], 1.03e-3, 95e-6)
+        waves = {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
+                 "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+        result = self.run_post("prbs7", time, waves)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("er_min_db = 10.35", result.stdout)
+        self.assertIn("er_max_db = 10.35", result.stdout)
+
+    def test_track_error_of_a_low_one(self):
+        time, monitor = self.ideal_monitor(PATTERNS["track"], 1.03e-3 * 0.96, 95e-6 * 1.02)
+        waves = {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
+                 "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+        result = self.run_post("track", time, waves)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("error_one_pct = 4\n", result.stdout)
+        self.assertIn("error_zero_pct = 2\n", result.stdout)
+
+    def test_startup_lock_time(self):
+        time = np.linspace(0, 30e-6, 3001)
+        monitor = np.where(time < 12e-6, 0.5e-3, 1.03e-3)
+        waves = {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
+                 "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+        result = self.run_post("startup", time, waves)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("lock_us = 12", result.stdout)
+
+    def test_startup_never_locked_fails(self):
+        time = np.linspace(0, 30e-6, 301)
+        waves = {"monitor": np.zeros_like(time), "iset1": np.full_like(time, 1.03e-3),
+                 "iset0": np.full_like(time, 95e-6), "drive": np.zeros_like(time)}
+        self.assertNotEqual(self.run_post("startup", time, waves).returncode, 0)
+
+    def test_missing_waveform_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, "-m", "portlase.post", "prbs7", folder],
+                                    cwd=ROOT, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+
+
+class Patterns(unittest.TestCase):
+    def test_prbs7_period_and_balance(self):
+        bits = prbs7(254)
+        self.assertEqual(bits[:127], bits[127:])
+        self.assertEqual(sum(bits[:127]), 64)
+
+    def test_edges_are_twenty_five_ns_wide(self):
+        points = pwl_points([0, 1, 1, 0])
+        times, levels = zip(*points[1:])
+        np.testing.assert_allclose(times, [87.5e-9, 112.5e-9, 287.5e-9, 312.5e-9])
+        self.assertEqual(levels, (0, 1, 1, 0))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,12 +1,22 @@
 SHELL := /bin/bash
 ROOT := $(CURDIR)
 BUILD := build
-PYTHON ?= python3
-CORNERS := tt ss_hot ss_cold ff_cold
+VENV := $(BUILD)/venv
+PYTHON := $(ROOT)/$(VENV)/bin/python3
 
-.PHONY: all rtl gmid main test clean design gate_top gate_ac steering_run startup_slow
+# benches call python3, which must be the one with the packages
+export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-all: rtl
+.PHONY: all rtl venv gmid main test clean design gate_top gate_ac steering_run startup_100us startup_1ms
+
+all: venv rtl
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
 
 # test sequencer through vlnggen for d_cosim
 rtl: $(BUILD)/rtl/sequencer_model.spice
@@ -19,7 +29,7 @@ $(BUILD)/rtl/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
 $(BUILD)/rtl/sequencer_model.spice: $(BUILD)/rtl/sequencer_cosim.so
 	echo '.model sequencer_logic d_cosim simulation="$(ROOT)/$<"' > $@
 
-gmid:
+gmid: venv
 	$(PYTHON) design/gmid/gmid.py
 
 clean:
@@ -41,3 +51,21 @@ main: all
 	grep -E '^iset[01]_' $(BUILD)/main/run.log
 	$(PYTHON) -m portlase.post prbs7 $(BUILD)/main
 	$(PYTHON) -m portlase.plot $(BUILD)/main doc/prbs7_tt.png
+
+# design runs outside the sign-off rows, recorded in design/results
+design: gate_top gate_ac steering_run startup_100us startup_1ms
+
+gate_top: all
+	design/record.sh gate_top --cells design/runs/gate_top.sp
+
+gate_ac: venv
+	design/record.sh gate_ac design/gate_driver/ac.sp
+
+steering_run: venv
+	design/record.sh steering_run design/steering/switch.sp
+
+startup_100us: all
+	POST=startup design/record.sh startup_100us --cells --param ramp=100u benches/startup.sp
+
+startup_1ms: all
+	POST=startup design/record.sh startup_1ms --cells --param ramp=1m benches/startup.sp

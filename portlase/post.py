@@ -14,10 +14,11 @@ from portlase.patterns import BIT_PERIOD, LEAD_IN_BITS, PATTERNS
 
 COLUMNS = ["monitor", "iset1", "iset0", "drive"]
 LOCK_BAND = 0.05
+PIN_WINDOW = 10e-6
 
 
 def pin_currents(time, waves):
-    start = time[-1] / 2
+    start = max(time[-1] / 2, time[-1] - PIN_WINDOW)
     return (measure.window_average(time, waves["iset1"], start, time[-1]),
             measure.window_average(time, waves["iset0"], start, time[-1]))
 

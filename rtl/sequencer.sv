@@ -16,8 +16,7 @@ module sequencer #(
 
     typedef enum logic [1:0] {
         IDLE,
-        CHECK_ONE,
-        CHECK_ZERO,
+        CHECK,
         FINISHED
     } state_t;
 
@@ -40,42 +39,28 @@ module sequencer #(
         else      window_sync <= {window_sync[0], in_window};
     end
 
+    // each level settles, then every sample must find GATE in the window
     state_t                 state;
     logic [COUNT_WIDTH-1:0] count;
-    logic                   good_one;
-    logic                   good_zero;
-    logic                   sampling;
-
-    assign sampling = count >= COUNT_WIDTH'(SETTLE_CYCLES);
+    logic                   level;
+    logic                   good;
 
     always_ff @(posedge clk or negedge run) begin
         if (!run) begin
-            state     <= IDLE;
-            count     <= '0;
-            good_one  <= 1'b1;
-            good_zero <= 1'b1;
+            state <= IDLE;
+            count <= '0;
+            level <= 1'b1;
+            good  <= 1'b1;
         end else begin
             case (state)
-                IDLE: begin
-                    state <= CHECK_ONE;
-                    count <= '0;
-                end
+                IDLE: state <= CHECK;
 
-                CHECK_ONE: begin
-                    if (sampling && !window_sync[1]) good_one <= 1'b0;
+                CHECK: begin
+                    if (count >= COUNT_WIDTH'(SETTLE_CYCLES) && !window_sync[1]) good <= 1'b0;
                     if (count == COUNT_WIDTH'(LAST)) begin
-                        state <= CHECK_ZERO;
                         count <= '0;
-                    end else begin
-                        count <= count + 1'b1;
-                    end
-                end
-
-                CHECK_ZERO: begin
-                    if (sampling && !window_sync[1]) good_zero <= 1'b0;
-                    if (count == COUNT_WIDTH'(LAST)) begin
-                        state <= FINISHED;
-                        count <= '0;
+                        level <= 1'b0;
+                        if (!level) state <= FINISHED;
                     end else begin
                         count <= count + 1'b1;
                     end
@@ -86,10 +71,9 @@ module sequencer #(
         end
     end
 
-    // outputs
     assign tmode = run;
-    assign tdata = state == CHECK_ONE || state == IDLE;
+    assign tdata = level;
     assign done  = state == FINISHED;
-    assign pass  = done && good_one && good_zero;
+    assign pass  = done && good;
 
 endmodule

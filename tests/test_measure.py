@@ -98,24 +98,25 @@ class Benches(unittest.TestCase):
             return subprocess.run([sys.executable, "-m", "portlase.post", bench, folder],
                                   cwd=ROOT, capture_output=True, text=True)
 
-    def ideal_monitor(self, bits, one, zero):
+    def waves_of(self, time, monitor):
+        """Pins at their tested currents around a given monitor current."""
+        return {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
+                "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+
+    def ideal_levels(self, bits, one, zero):
         time = np.linspace(0, len(bits) * BIT_PERIOD, 40 * len(bits) + 1)
         index = np.minimum((time // BIT_PERIOD).astype(int), len(bits) - 1)
-        return time, np.where(np.asarray(bits)[index] == 1, one, zero)
+        return time, self.waves_of(time, np.where(np.asarray(bits)[index] == 1, one, zero))
 
     def test_prbs7_of_ideal_levels(self):
-        time, monitor = self.ideal_monitor(PATTERNS["prbs7"], 1.03e-3, 95e-6)
-        waves = {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
-                 "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+        time, waves = self.ideal_levels(PATTERNS["prbs7"], 1.03e-3, 95e-6)
         result = self.run_post("prbs7", time, waves)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("er_min_db = 10.35", result.stdout)
         self.assertIn("er_max_db = 10.35", result.stdout)
 
     def test_track_error_of_a_low_one(self):
-        time, monitor = self.ideal_monitor(PATTERNS["track"], 1.03e-3 * 0.96, 95e-6 * 1.02)
-        waves = {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
-                 "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+        time, waves = self.ideal_levels(PATTERNS["track"], 1.03e-3 * 0.96, 95e-6 * 1.02)
         result = self.run_post("track", time, waves)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("error_one_pct = 4\n", result.stdout)
@@ -123,17 +124,14 @@ class Benches(unittest.TestCase):
 
     def test_startup_lock_time(self):
         time = np.linspace(0, 30e-6, 3001)
-        monitor = np.where(time < 12e-6, 0.5e-3, 1.03e-3)
-        waves = {"monitor": monitor, "iset1": np.full_like(time, 1.03e-3),
-                 "iset0": np.full_like(time, 95e-6), "drive": monitor * 20}
+        waves = self.waves_of(time, np.where(time < 12e-6, 0.5e-3, 1.03e-3))
         result = self.run_post("startup", time, waves)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("lock_us = 12", result.stdout)
 
     def test_startup_never_locked_fails(self):
         time = np.linspace(0, 30e-6, 301)
-        waves = {"monitor": np.zeros_like(time), "iset1": np.full_like(time, 1.03e-3),
-                 "iset0": np.full_like(time, 95e-6), "drive": np.zeros_like(time)}
+        waves = self.waves_of(time, np.zeros_like(time))
         self.assertNotEqual(self.run_post("startup", time, waves).returncode, 0)
 
     def test_missing_waveform_fails(self):

@@ -1,7 +1,11 @@
-* set currents over the second half of the transient, which must lie within 2% of 1.03 mA and 95 uA
+* set currents over the last half of the transient, at most its last 10 us,
+* which must lie within 2% of 1.03 mA and 95 uA
 .control
 let pin_stop = time[length(time) - 1]
 let pin_start = pin_stop / 2
+if pin_stop - 10u gt pin_start
+  let pin_start = pin_stop - 10u
+end
 meas tran iset1 avg i(vset1) from=$&pin_start to=$&pin_stop
 meas tran iset0 avg i(vset0) from=$&pin_start to=$&pin_stop
 let iset1_ma = iset1 * 1e3

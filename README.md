@@ -1,0 +1,120 @@
+# portlase
+
+portlase is a DC to 10 Mb/s laser diode driver IP for IHP SG13G2 (sg13_hv
+devices, 3.0 to 3.6 V, -40 to 105 C). It is meant for an industrial fiber link
+that replaces an RS485 copper hop. Its automatic peak-to-peak control loop
+forces the back-facet monitor photodiode current to Iset1 or Iset0 within each
+bit, so the extinction ratio stays at 10.35 dB with no line coding and no
+average-power loop. The technique is the one of "Implementation of a DC-10Mb/s
+0.5 um CMOS Laser Diode Driver", Section 2.2, rebuilt on sg13_hv devices.
+
+The data bit selects Iset1 or Iset0, which the steering block sources into the
+PD pin. The photodiode pulls the monitor current out of the same node, and the
+difference flows in R2 (100 kOhm) and the external CPD (200 pF), which form the
+loop's dominant pole. The loop amplifier compares PD with VREF and drives the
+sink through a source follower until the monitor current equals the selected
+set current. A TEST pin and a tester clock run a production test that checks,
+through a window comparator on the sink gate, that the laser can be served.
+
+## Block diagram
+
+```
+ DIN --> input_buffer --> data_select --> steering ==Iset1 or Iset0==> PD --+-- CPD 200 pF, photodiode
+                              ^             ^    ^                          |
+                  TMODE,TDATA |         ISET1    ISET0                   R2 +--> (+)
+                              |                                             |      loop_amp --> gate_driver --> GATE
+ TEST,TCLK --> sequencer -----+                                     VREF ---+--> (-)                             |
+ PASS,DONE <-- sequencer <-- IN_WINDOW <-- window <------------------------------------------------------------- +
+                                                                              GATE --> sink --> LDK (laser cathode)
+```
+
+bias feeds every analog block from one constant-gm reference.
+
+| pin | domain | function |
+|---|---|---|
+| VDD, VSS | 3.0 to 3.6 V | analog supply and ground |
+| PGND | | sink return |
+| VDDL | 1.08 to 1.32 V | sequencer and level shifters |
+| DIN | VDD | data, CMOS or TTL levels |
+| ISET1, ISET0 | about 0.3 V | set currents from external resistors to a reference |
+| PD | VDD | photodiode cathode and CPD |
+| LDK | VDD | laser cathode, up to 30 mA |
+| TEST, TCLK | VDDL | production test enable and 10 MHz tester clock |
+| PASS, DONE | VDDL | test result, valid while DONE is high |
+
+## Results
+
+Every figure below comes from `signoff run signoff/portlase.toml` on the
+schematic (transistor-level SPICE with estimated wire loads), at the corners
+tt, ss_hot, ss_cold and ff_cold, at eta 0.08 and 0.16 where the row asks. The
+worst value over all runs of the row is given. The same run writes the full
+table to `build/signoff/portlase/spec/table.md`.
+
+| figure | limit | worst | where | source |
+|---|---|---|---|---|
+| settled '1' error at tt | at most 5 % | 0.119 % | tt | signoff run, schematic |
+| settled '0' error at tt | at most 5 % | 0.815 % | tt | signoff run, schematic |
+| settled '1' error, every corner | at most 5 % | 0.178 % | ff_cold, eta 0.08 | signoff run, schematic |
+| settled '0' error, every corner | at most 5 % | 0.974 % | ss_cold, eta 0.08 | signoff run, schematic |
+| settled '1' error, 30 mismatch samples | at most 5 % | 0.678 % | tt, eta 0.08 | signoff run, schematic |
+| settled '0' error, 30 mismatch samples | at most 5 % | 1.51 % | tt, eta 0.08 | signoff run, schematic |
+| extinction ratio, PRBS7, lowest | at least 9.85 dB | 10.32 dB | ff_cold, eta 0.16 | signoff run, schematic |
+| extinction ratio, PRBS7, highest | at most 10.85 dB | 10.40 dB | ss_cold, eta 0.08 | signoff run, schematic |
+| extinction ratio, 1000000000, lowest | at least 9.85 dB | 10.32 dB | ff_cold, eta 0.16 | signoff run, schematic |
+| extinction ratio, 1000000000, highest | at most 10.85 dB | 10.38 dB | ss_cold, eta 0.08 | signoff run, schematic |
+| loop phase margin | at least 60 deg | 73.8 deg | tt, eta 0.16, '1' | signoff run, schematic |
+| start-up from a 5 us supply ramp | at most 20 us | 6.09 us | ss_cold | signoff run, schematic |
+| drive current rise, 10-90 % | at most 25 ns | 16.2 ns | ss_hot, eta 0.08 | signoff run, schematic |
+| drive current fall, 90-10 % | at most 25 ns | 15.9 ns | ss_hot, eta 0.08 | signoff run, schematic |
+| pulse-width distortion | at most 6 ns | 0.31 ns | ff_cold, eta 0.08 | signoff run, schematic |
+| PASS for an in-range laser | 1 | 1 | every corner, eta 0.08 and 0.16 | signoff run, schematic |
+| PASS low with DONE for a weak laser | 1 | 1 | every corner, eta 0.03 | signoff run, schematic |
+| TEST to DONE | at most 20 us | 7.45 us | every corner | signoff run, schematic |
+| supply current, laser drive excluded | at most 6 mA | 4.96 mA | tt | signoff run, schematic |
+| model against transistors, settled '1' | at most 1 % | not built | | open |
+| sequencer bench, reset test and flow | no failures, no negative slack | not built | | open |
+| RMS jitter, estimate from .noise (stretch) | at most 400 ps | 61.7 ps | ss_hot | signoff run, schematic |
+
+The loop crosses over at 17.0 to 42.1 MHz with a gain margin of 6.1 dB or
+more, and the low-frequency loop gain is positive (negative feedback) in every
+case. Items not built yet are listed in `signoff/pending`.
+
+## Running
+
+On a machine with the tools below, the whole loop at tt on PRBS7, with its
+extinction ratio printed and the drive and monitor currents plotted to
+`doc/prbs7_tt.png`, is
+
+    make main
+
+and the tests, which run the unit tests and `signoff run` on every
+configuration in `signoff/`, are
+
+    make test
+
+`bash .ci/run` installs the system and Python packages first and then runs
+`make test`, as CI does.
+
+The plot below is the one `make main` writes (schematic, tt, eta 0.08).
+
+![drive and monitor current on PRBS7 at tt](doc/prbs7_tt.png)
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11
+with the packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which is the state of this release.
+
+## Contents
+
+| folder | contents |
+|---|---|
+| spice | one subcircuit per block and the top level `portlase.spice` |
+| rtl | the test sequencer and its d_cosim wrapper |
+| benches | the sign-off decks, the laser and board models and the data patterns |
+| design | gm/ID tables, design decks, corner headers and recorded design runs |
+| portlase | Python measurements, data patterns and plots |
+| doc | design notes, design review and plots |
+| signoff | the sign-off configuration, the locked limits and the pending list |

@@ -1,5 +1,5 @@
 portlase startup: supply ramp from 0 V in 5 us with DIN high
-.param monitor_gain=0.08 ramp=5u
+.param monitor_gain=0.08 ramp=5u time_step=2n
 
 .include spice/portlase.spice
 .include build/rtl/sequencer_model.spice
@@ -16,7 +16,7 @@ vtest test_source 0 0
 vtclk tclk_source 0 0
 
 .options method=gear reltol=1e-4 rshunt=1e10
-.tran 2n {ramp + 25u}
+.tran {time_step} {ramp + 25u}
 
 .control
 save i(v.xlaser.vmonitor) i(vset1) i(vset0) i(v.xlaser.vdrive)

@@ -32,7 +32,8 @@ for corner in $corners; do
     if [ "${failed[$index]}" = 0 ]; then
         echo "$corner:" >> "$result"
     else
-        echo "$corner: FAILED ($(grep -m 1 -iE 'error|fatal|timestep' "$runs/$corner.err"))" >> "$result"
+        reason=$(grep -o -m 1 -iE '(error|fatal|timestep too small)[^)]*' "$runs/$corner.err" | cut -c 1-200)
+        echo "$corner: FAILED (${reason:-see $runs/$corner/run.log})" >> "$result"
         status=1
     fi
     index=$((index + 1))

@@ -74,3 +74,7 @@ Design failures met at integration
   used the silicon band gap, because the 1.2 V junction sits above 1.11 V.
   With a band gap of 1.6 V it falls from 1.80 V at -40 C to 1.50 V at 105 C
   (30 mA).
+- The start-up runs on 100 us and 1 ms ramps stopped at tt with 'timestep too
+  small' in the isolbox junction of gate_driver when the largest time step was
+  40 ns or 10 ns. With a 2 ns step, as in the 5 us bench, they finish at every
+  corner, so the step stays at 2 ns (``time_step`` in ``benches/startup.sp``).

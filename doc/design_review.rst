@@ -77,9 +77,11 @@ under ``design/results/`` is named.
      - the row ramps from 0 V in 5 us and times from the ramp's start, and
        the VREF filter is at most 2 us
      - startup at every corner, startup on 100 us and 1 ms ramps
-     - lock at 4.2 to 6.1 us. The slow-ramp runs are recorded in
-       ``design/results/startup_100us.txt`` and
-       ``design/results/startup_1ms.txt``.
+     - lock at 4.2 to 6.1 us on the 5 us ramp. The bias block starts on the
+       slow ramps at every corner, and the loop locks at 68 to 93 us of the
+       100 us ramp and 676 to 929 us of the 1 ms ramp, once VDD has passed
+       2.4 to 2.8 V (``design/results/startup_100us.txt`` and
+       ``design/results/startup_1ms.txt``).
    * - R6
      - With the pins at a PMOS diode voltage and the resistors to ground,
        Iset1 ran from 0.79 mA at 3.0 V to 1.27 mA at 3.6 V.
@@ -100,7 +102,7 @@ under ``design/results/`` is named.
        The mirror output moves 111 to 128 mV during the overlap
        (``design/results/steering_run.txt``), against the 100 mV of the
        plan, and is listed in ``signoff/pending``. Pulse-width distortion is
-       at most 0.31 ns.
+       at most 0.32 ns.
    * - R8
      - A gain of 10 on a 3 kOhm load needs a 0.9 mA tail and 0.3 mA of
        output branch, so the amplifier needed 1.4 mA, not 0.95 mA.

@@ -66,7 +66,7 @@ table to `build/signoff/portlase/spec/table.md`.
 | start-up from a 5 us supply ramp | at most 20 us | 6.09 us | ss_cold | signoff run, schematic |
 | drive current rise, 10-90 % | at most 25 ns | 16.2 ns | ss_hot, eta 0.08 | signoff run, schematic |
 | drive current fall, 90-10 % | at most 25 ns | 15.9 ns | ss_hot, eta 0.08 | signoff run, schematic |
-| pulse-width distortion | at most 6 ns | 0.31 ns | ff_cold, eta 0.08 | signoff run, schematic |
+| pulse-width distortion | at most 6 ns | 0.32 ns | ff_cold, eta 0.08 | signoff run, schematic |
 | PASS for an in-range laser | 1 | 1 | every corner, eta 0.08 and 0.16 | signoff run, schematic |
 | PASS low with DONE for a weak laser | 1 | 1 | every corner, eta 0.03 | signoff run, schematic |
 | TEST to DONE | at most 20 us | 7.45 us | every corner | signoff run, schematic |
@@ -75,7 +75,7 @@ table to `build/signoff/portlase/spec/table.md`.
 | sequencer bench, reset test and flow | no failures, no negative slack | not built | | open |
 | RMS jitter, estimate from .noise (stretch) | at most 400 ps | 61.7 ps | ss_hot | signoff run, schematic |
 
-The loop crosses over at 17.0 to 42.1 MHz with a gain margin of 6.1 dB or
+In the loop bench of the same run the loop crosses over at 17.0 to 42.1 MHz, with a gain margin of 6.1 dB or
 more, and the low-frequency loop gain is positive (negative feedback) in every
 case. Items not built yet are listed in `signoff/pending`.
 
@@ -105,7 +105,7 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11
 with the packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`,
 and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which is the state of this release.
+`signoff/pending`, which is the present state.
 
 ## Contents
 

@@ -5,6 +5,7 @@ portlase edges: drive current rise and fall at 10 Mb/s
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 .include benches/patterns/edges.spice
 
 vdd vdd 0 {vdd}

@@ -5,6 +5,7 @@ portlase jitter: rms edge jitter of the drive current, an estimate from .noise
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}

@@ -5,6 +5,7 @@ portlase sparse: extinction ratio on repeated 1000000000 at 10 Mb/s
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 .include benches/patterns/sparse.spice
 
 vdd vdd 0 {vdd}

@@ -5,6 +5,7 @@ portlase startup: supply ramp from 0 V in 5 us with DIN high
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 
 * every supply ramps together, DIN follows VDD, PD starts dead
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

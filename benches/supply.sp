@@ -5,6 +5,7 @@ portlase supply: supply current without the laser drive, PRBS7 at 10 Mb/s
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 .include benches/patterns/prbs7.spice
 
 vdd vdd 0 {vdd}

@@ -5,6 +5,7 @@ portlase testmode: production test through the sequencer, 10 MHz tester clock
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}

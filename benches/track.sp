@@ -5,6 +5,7 @@ portlase track: settled levels after a '1' to '0' step
 .include build/rtl/sequencer_model.spice
 .include benches/models/laser.spice
 .include benches/models/board.spice
+.include benches/models/chip.spice
 .include benches/patterns/track.spice
 
 vdd vdd 0 {vdd}

@@ -1,11 +1,16 @@
-.subckt portlase vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
+* loop_out and driver_in, and each follower output and the gates it drives, are the
+* loop breaks of the loop-gain benches; portlase joins them
+.subckt portlase_core vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
++ aout driver_in fvf1 pin_gate1 fvf0 pin_gate0 reg1 pass_gate1 reg0 pass_gate0
 
 xbias vdd vss ib_buffer ib_steering ib_amp ib_driver ib_window bias
 xinput vdd vss din ib_buffer data data_b input_buffer
 xselect vdd vss vddl data data_b tmode_l tdata_l tmode sel_one_b sel_zero_b data_select
-xsteering vdd vss ib_steering iset1 iset0 pd sel_one_b sel_zero_b tmode iwin steering
+xinputs vdd vss ib_steering iset1 iset0 pref mirror1 mirror0 clamp_gate
++ fvf1 pin_gate1 fvf0 pin_gate0 reg1 pass_gate1 reg0 pass_gate0 set_inputs
+xsteering vdd vss pref mirror1 mirror0 clamp_gate pd sel_one_b sel_zero_b tmode iwin steering
 xamp vdd vss ib_amp pd aout loop_amp
-xdriver vdd vss ib_driver aout gate gate_driver
+xdriver vdd vss ib_driver driver_in gate gate_driver
 xsink gate ldk pgnd vss sink
 xwindow vdd vss vddl ib_window iwin tmode gate in_window window
 xsequencer vddl vss test tclk in_window tmode_l tdata_l pass done sequencer
@@ -23,6 +28,10 @@ cw_tdata_l tdata_l vss 15f
 cw_tmode tmode vss 40f
 cw_sel_one_b sel_one_b vss 25f
 cw_sel_zero_b sel_zero_b vss 25f
+cw_pref pref vss 20f
+cw_mirror1 mirror1 vss 30f
+cw_mirror0 mirror0 vss 30f
+cw_clamp_gate clamp_gate vss 20f
 cw_iwin iwin vss 30f
 cw_in_window in_window vss 15f
 cw_aout aout vss 15f
@@ -33,4 +42,9 @@ cw_iset1 iset1 vss 40f
 cw_iset0 iset0 vss 40f
 cw_din din vss 40f
 
+.ends portlase_core
+
+.subckt portlase vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
+xcore vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
++ aout aout fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 portlase_core
 .ends portlase

@@ -1,7 +1,5 @@
-* test board around portlase; each deck adds vdd, vddl, the laser anode supply (anode),
-* the sources din_source, test_source and tclk_source, and the laser between anode and ldk
-
-xchip vdd 0 0 vddl din iset1 iset0 pd ldk test tclk pass done portlase
+* test board around portlase; each deck adds the chip, vdd, vddl, the laser anode supply
+* (anode), the sources din_source, test_source and tclk_source, and the laser between anode and ldk
 
 * data, tester clock and TEST from 50 ohm with 2 pF pins
 rdin din_source din 50

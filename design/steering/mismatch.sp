@@ -8,6 +8,7 @@ steering pd current against the pin currents over 30 mismatch samples at tt
 .temp 27
 .param vdd=3.3 vddl=1.2
 .include spice/bias.spice
+.include spice/set_inputs.spice
 .include spice/steering.spice
 
 vsupply vdd 0 {vdd}
@@ -32,7 +33,9 @@ vtmode tmode 0 0
 * window input diode on iwin
 xwindow iwin iwin 0 0 sg13_hv_nmos w=40u l=1u
 
-xdut vdd 0 ib iset1 iset0 pd sel_one_b sel_zero_b tmode iwin steering
+xinputs vdd 0 ib iset1 iset0 pref mirror1 mirror0 clamp_gate
++ fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 set_inputs
+xdut vdd 0 pref mirror1 mirror0 clamp_gate pd sel_one_b sel_zero_b tmode iwin steering
 
 .control
 let seed = 1

@@ -1,5 +1,6 @@
 steering set-current inputs, step of the bench reference
 .include spice/bias.spice
+.include spice/set_inputs.spice
 .include spice/steering.spice
 .options method=gear reltol=1e-4
 
@@ -24,7 +25,9 @@ vzero sel_zero_b 0 {vdd}
 vtmode tmode 0 0
 xwindow iwin iwin 0 0 sg13_hv_nmos w=40u l=1u
 
-xdut vdd 0 ib iset1 iset0 pd sel_one_b sel_zero_b tmode iwin steering
+xinputs vdd 0 ib iset1 iset0 pref mirror1 mirror0 clamp_gate
++ fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 set_inputs
+xdut vdd 0 pref mirror1 mirror0 clamp_gate pd sel_one_b sel_zero_b tmode iwin steering
 
 .control
 save v(iset1) v(iset0) i(vpd)

@@ -1,5 +1,6 @@
 steering transient at a bit change, pd held by a source
 .include spice/bias.spice
+.include spice/set_inputs.spice
 .include spice/steering.spice
 .options method=gear reltol=1e-4
 
@@ -31,7 +32,9 @@ rzero zero_source sel_zero_b 200
 cone sel_one_b 0 25f
 czero sel_zero_b 0 25f
 
-xdut vdd 0 ib iset1 iset0 pd sel_one_b sel_zero_b tmode iwin steering
+xinputs vdd 0 ib iset1 iset0 pref mirror1 mirror0 clamp_gate
++ fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 set_inputs
+xdut vdd 0 pref mirror1 mirror0 clamp_gate pd sel_one_b sel_zero_b tmode iwin steering
 
 .control
 save i(vpd) v(xdut.top1) v(xdut.top0) v(iset1) v(iset0) i(vsupply)

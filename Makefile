@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid main test clean design gate_top gate_ac steering_run startup_100us startup_1ms
+.PHONY: all rtl venv gmid layout main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms
 
 all: venv rtl
 
@@ -29,6 +29,10 @@ $(BUILD)/rtl/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
 $(BUILD)/rtl/sequencer_model.spice: $(BUILD)/rtl/sequencer_cosim.so
 	echo '.model sequencer_logic d_cosim simulation="$(ROOT)/$<"' > $@
 
+# drawn core, gds under build/layout
+layout: venv
+	$(PYTHON) layout/core.py $(BUILD)/layout
+
 gmid: venv
 	$(PYTHON) design/gmid/gmid.py
 
@@ -36,7 +40,7 @@ clean:
 	rm -rf $(BUILD)
 
 # unit tests of the measurements, then every sign-off configuration
-test: all
+test: all layout
 	$(PYTHON) -m unittest discover -s tests
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
@@ -53,7 +57,7 @@ main: all
 	$(PYTHON) -m portlase.plot $(BUILD)/main doc/prbs7_tt.png
 
 # design runs outside the sign-off rows, recorded in design/results
-design: gate_top gate_ac steering_run startup_100us startup_1ms
+design: gate_top gate_ac steering_run pin_step startup_100us startup_1ms
 
 gate_top: all
 	design/record.sh gate_top --cells design/runs/gate_top.sp
@@ -63,6 +67,9 @@ gate_ac: venv
 
 steering_run: venv
 	design/record.sh steering_run design/steering/switch.sp
+
+pin_step: venv
+	design/record.sh pin_step --param pin_cap=50p design/steering/pinstep.sp
 
 startup_100us: all
 	POST=startup design/record.sh startup_100us --cells --param ramp=100u benches/startup.sp

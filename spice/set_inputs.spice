@@ -39,8 +39,8 @@ xreplica gate_ref gate_ref tap vss sg13_hv_nmos w=16u l=4u
 xcg1 fvf1 gate_ref iset1 vss sg13_hv_nmos w=16u l=4u
 * sinks iset1 at gm/id 8 with vds 0.3 V, l=2u against the 3 nm length mismatch
 xpin1 iset1 pin_gate1 vss vss sg13_hv_nmos w=850u l=2u ng=34
-* miller compensation of the pin loop
-xcomp1 fvf1 iset1 cap_cmim w=30u l=30u
+* 3 pF miller compensation, 60 degrees with 50 pF on the pin at ff_cold
+xcomp1 fvf1 iset1 cap_cmim w=45u l=45u
 * pulls fvf1 up while the pin is high at power-up, off once the pin is near 0.3 V
 xstart1 vdd iset1 fvf1 vss sg13_hv_nmos w=2u l=0.45u
 * copy of xpin1, its drain held at the pin voltage by xcgn1 and xpass1
@@ -57,8 +57,8 @@ xcompn1 reg1 copy1 cap_cmim w=20u l=20u
 xcg0 fvf0 gate_ref iset0 vss sg13_hv_nmos w=16u l=4u
 * sinks iset0 at gm/id 10, l=4u for area against vth mismatch
 xpin0 iset0 pin_gate0 vss vss sg13_hv_nmos w=300u l=4u ng=12
-* miller compensation of the pin loop
-xcomp0 fvf0 iset0 cap_cmim w=30u l=30u
+* 8 pF, as xpin0 has an eighth of the gm of xpin1 against the same pin capacitance
+xcomp0 fvf0 iset0 cap_cmim w=73u l=73u
 * same as xstart1
 xstart0 vdd iset0 fvf0 vss sg13_hv_nmos w=2u l=0.45u
 * copy of xpin0

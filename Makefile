@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms
+.PHONY: all rtl venv gmid layout main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms crossings
 
 all: venv rtl
 
@@ -76,3 +76,17 @@ startup_100us: all
 
 startup_1ms: all
 	POST=startup design/record.sh startup_1ms --cells --param ramp=1m benches/startup.sp
+
+# each block's shortest bench at the crossings of the specification's ranges, once, recorded
+CROSSINGS := cross_ss_cold_3v6 cross_ff_hot_3v0 cross_ss_fast_passives cross_ff_slow_passives
+CROSS := TARGET=crossings CORNERS="$(CROSSINGS)" design/record.sh
+
+crossings: all
+	-$(CROSS) crossings_bias_op design/bias/op.sp
+	-$(CROSS) crossings_bias_startup design/bias/startup.sp
+	-$(CROSS) crossings_input_buffer design/input_buffer/threshold.sp
+	-$(CROSS) crossings_data_select design/data_select/select.sp
+	-$(CROSS) crossings_steering design/steering/dc.sp
+	-$(CROSS) crossings_loop_amp design/loop_amp/ac.sp
+	-$(CROSS) crossings_gate_driver design/gate_driver/ac.sp
+	-$(CROSS) crossings_sink design/sink/sink.sp

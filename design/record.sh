@@ -23,7 +23,7 @@ done
 
 {
     echo "$name: design/record.sh $name $*"
-    echo "made by make $name, ngspice $(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -n 1)"
+    echo "made by make ${TARGET:-$name}, ngspice $(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -n 1)"
     echo
 } > "$result"
 status=0
@@ -37,7 +37,7 @@ for corner in $corners; do
         status=1
     fi
     index=$((index + 1))
-    grep -E '^(RESULT|[a-z][a-z0-9_]* += |pd error|pd current|mirror output|supply current)' "$runs/$corner/run.log" \
+    grep -E '^(RESULT|[a-z][a-z0-9_]* += |pd error|pd current|mirror output|supply current|pins at|pd [0-9.]+ V:|test mode)' "$runs/$corner/run.log" \
         | sed 's/^/    /' >> "$result" || true
     if [ -n "${POST:-}" ]; then
         python3 -m portlase.post "$POST" "$runs/$corner" 2>&1 | sed 's/^/    /' >> "$result" || status=1

@@ -17,6 +17,7 @@ the way, with its cause and fix.
 .. include:: design_notes/bias.rst
 .. include:: design_notes/input_buffer.rst
 .. include:: design_notes/data_select.rst
+.. include:: design_notes/set_inputs.rst
 .. include:: design_notes/steering.rst
 .. include:: design_notes/loop_amp.rst
 .. include:: design_notes/gate_driver.rst

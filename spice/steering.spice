@@ -2,11 +2,12 @@
 
 * iset1 mirror
 * gm/id 4 at 1.03 mA, l=2u against the 3 nm length mismatch
-xin1 top_in1 mirror1 vdd vdd sg13_hv_pmos w=615u l=2u ng=30
+* 32 fingers, so that xin1, xout1 and xwin share one finger width in a common-centroid array
+xin1 top_in1 mirror1 vdd vdd sg13_hv_pmos w=615u l=2u ng=32
 * cascode and switches at gm/id 5, bodies on their sources
 xinc1 mirror1 casc top_in1 top_in1 sg13_hv_pmos w=190u l=0.45u ng=10
 * same as xin1
-xout1 top1 mirror1 vdd vdd sg13_hv_pmos w=615u l=2u ng=30
+xout1 top1 mirror1 vdd vdd sg13_hv_pmos w=615u l=2u ng=32
 * same as xinc1
 xpd1 pd gate_pd1 top1 top1 sg13_hv_pmos w=190u l=0.45u ng=10
 xdump1 vss gate_dump1 top1 top1 sg13_hv_pmos w=190u l=0.45u ng=10
@@ -15,9 +16,10 @@ xtop1_filter vdd top1 cap_cmim w=52u l=26u
 
 * iset0 mirror
 * same density as the iset1 mirror, so one cascode gate serves both
-xin0 top_in0 mirror0 vdd vdd sg13_hv_pmos w=57u l=2u ng=3
+* 4 fingers, two units of two for a common-centroid row with xout0
+xin0 top_in0 mirror0 vdd vdd sg13_hv_pmos w=57u l=2u ng=4
 xinc0 mirror0 casc top_in0 top_in0 sg13_hv_pmos w=17.5u l=0.45u
-xout0 top0 mirror0 vdd vdd sg13_hv_pmos w=57u l=2u ng=3
+xout0 top0 mirror0 vdd vdd sg13_hv_pmos w=57u l=2u ng=4
 xpd0 pd gate_pd0 top0 top0 sg13_hv_pmos w=17.5u l=0.45u
 xdump0 vss gate_dump0 top0 top0 sg13_hv_pmos w=17.5u l=0.45u
 * same time constant as xtop1_filter
@@ -45,7 +47,8 @@ xcasc_filter casc vss cap_cmim w=20u l=20u
 
 * switch-on rail
 * same level as casc at twice the current
-xrail_hold rail pref vdd vdd sg13_hv_pmos w=32u l=4u
+* two fingers of xcasc_hold's width
+xrail_hold rail pref vdd vdd sg13_hv_pmos w=32u l=4u ng=2
 xrail_clamp vss clamp_gate rail vdd sg13_hv_pmos w=40u l=0.45u ng=2
 * 5 pF holds the rail while the keepers hand it the last of each gate edge
 xrail_filter rail vss cap_cmim w=58u l=58u

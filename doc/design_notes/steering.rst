@@ -122,9 +122,115 @@ Targets not met
 Layout
 ------
 
-xpin1 and xcopy1, xpin0 and xcopy0, xin1, xout1 and xwin, and xin0 and xout0 are the matched groups and are drawn
-common-centroid with dummies. xreplica, xcg1, xcg0, xcgn1 and xcgn0 share one array. The bodies of the mirror
-cascodes and switches are tied to their sources, so each pair sits in its own n-well.
+The steering leaf is drawn by ``layout/steering.py`` on the primitives of ``layout/core.py`` and written to
+``build/layout/steering.gds`` by ``make layout``. Every transistor is a kit PCell (pmosHV, nmosHV), placed one at a
+time, and so are the eight rppd units of xclamp_drop and the four cap_cmim filters. The set-current inputs
+(set_inputs) are not part of this cell, so their matched groups (xpin1 and xcopy1, xpin0 and xcopy0, xreplica with
+the common-gate devices) are still to be drawn.
+
+.. image:: ../layout_steering.png
+
+The picture is made from the GDS by
+``klayout -zz -r layout/picture.py -rd gds=build/layout/steering.gds -rd png=doc/layout_steering.png -rd width=800``.
+
+Floorplan
+~~~~~~~~~
+
+The Iset1 mirror lies in the middle of the cell. Its input cascode xinc1 sits to the left in a well of its own and
+the switch pair xpd1 and xdump1 to the right in one well, both centred on the channel between the two rows of the
+mirror, with xwinc right of the switches. The Iset0 mirror lies below in the same arrangement: xinc0 to the left,
+xpd0 and xdump0 to the right. The switch drivers, the select inverters and the hold and clamp devices of casc and
+rail are placed above, in a PMOS row and an NMOS row. Their source and drain stripes drop on Metal2 to a channel of
+Metal3 tracks below the row and their gates rise to a channel above it, so a stub crosses nothing but tracks. The
+tracks end on Metal4 columns at both ends of the driver area, which also carry the nets that leave it: casc, vdd
+and the input ports on the left, vss, rail, clamp_mid and the five switch gates on the right. The switch gates run
+down on Metal4 to pads on their gate bars. The clamp drop, eight rppd units of 0.5 um by 55.5 um in series, and its
+replica stand right of the driver area. xrail_filter and xcasc_filter lie over the driver rows with their vss
+plates on Metal5, xtop1_filter over the right half of the Iset1 mirror and xtop0_filter over the Iset0 mirror. All
+top plates are connected on TopMetal1.
+
+The cell measures 174.2 um by 168.0 um (29,255 um2, steering.area_um2 of the run below).
+
+Matching
+~~~~~~~~
+
+Both mirrors are rows of two-finger units (source, drain, source) at a 4.76 um pitch whose outer sources are shared
+with the next unit, with a dummy unit at each end. A dummy has its gate, drain and sources on vdd.
+
+============== ========================================= ============================================
+mirror         order of the units, left to right         devices
+============== ========================================= ============================================
+Iset1, 2 rows  ``- ABABCABAB BABACBABA -`` in each row   A xin1, B xout1 (16 units each), C xwin (4)
+Iset0, 1 row   ``- ABBA -``                               A xin0, B xout0 (2 units each)
+============== ========================================= ============================================
+
+Each row is symmetric about the centre of the array and both Iset1 rows have the same order, so every device of a
+mirror has its centroid at the centre of the array. The drains of one column run on a single Metal2 strip through
+both rows to their own Metal3 bus in the channel between them. The three buses span the whole array, top_in1 leaves
+it to the left for xinc1 and top1 and topw to the right for the switches and xwinc, so the two matched currents see
+equal bus lengths inside the array. The sources and dummies go to a Metal1 vdd bar over a well tie in the channel.
+The gates are one poly and Metal1 bar over the outer side of each row, strapped to Metal2 and joined down both ends.
+
+A common-centroid order needs an even number of units for each device. xin1 and xout1 are therefore drawn as 32
+fingers of 19.22 um instead of 30 of 20.5 um, which is also the finger of xwin's 8, and xin0 and xout0 as 4
+fingers of 14.25 um instead of 3 of 19 um. xrail_hold is drawn as two fingers of xcasc_hold's 16 um. In
+``spice/steering.spice`` these devices now give ng = 32, 4 and 2, and every w and l is unchanged.
+
+xinc1 and the switch pair sit at the same height on either side of the array. xpd1 and xdump1 share their middle
+source stripe, so the pair is mirror symmetric about it, and xpd0 and xdump0 likewise. The wells of the mirrors,
+cascodes and switches each have a closed ring of n+ ties on their own net: vdd for the mirrors, the source for each
+cascode or switch well (top_in1, top1, topw, top_in0, top0) and clamp_top for the replica. The driver rows have a
+tie strip above and below each row.
+
+=========================================================== ====================================
+port                                                        label
+=========================================================== ====================================
+vdd, vss, pref, clamp_gate, sel_one_b, sel_zero_b, tmode    Metal4, top of its spine column
+mirror1, mirror0                                            Metal2, left end of the gate bar
+pd                                                          Metal4, drop from the drain of xpd0
+iwin                                                        Metal2, drain plate of xwinc
+=========================================================== ====================================
+
+Verification
+~~~~~~~~~~~~
+
+``signoff run signoff/steering.toml`` finds zero errors in the kit's KLayout deck and a match in LVS, and
+simulates the extracted netlist (capacitance only) of steering with set_inputs and bias from their schematics in
+benches/steered.sp. That bench feeds ISET1 and ISET0 from the 2.5 V reference through the board's resistors, holds
+PD at 1.0 V through 10 Ohm, and drives the select lines through 1 kOhm with the make-before-break order of
+data_select. The ratio is 10 log10 of the PD current in the '1' state over that in the '0' state.
+
+=========================== ========== ========== ========== ==========
+figure (extracted)          tt         ss_hot     ss_cold    ff_cold
+=========================== ========== ========== ========== ==========
+PD current, '1', mA         1.0304     1.0426     1.0424     1.0177
+PD current, '0', uA         95.053     96.232     96.209     93.879
+steered ratio, dB           10.350     10.348     10.348     10.351
+=========================== ========== ========== ========== ==========
+
+Over the 30 mismatch samples at tt the ratio lies between 10.302 dB and 10.395 dB (mean 10.352 dB, standard
+deviation 0.021 dB), against the limits of 9.85 dB and 10.85 dB. Signoff still fails both rows (steered_ratio and
+steered_ratio_corners), because set_inputs and bias have no layout and the rows are therefore judged on the
+schematic. The planted fault ``tests/faults/steering_open_drain.patch`` leaves out the drain strap of one unit in
+each mirror and is caught by LVS.
+
+Layout failures
+~~~~~~~~~~~~~~~
+
+* With 30 fingers, xin1 and xout1 had 15 two-finger units each, and with 3 fingers xin0 and xout0 could not be cut
+  into two-finger units at all. No order of odd unit counts puts both devices of a pair on one centroid. The finger
+  counts went to 32 and 4 at the same width.
+* The P+ diffusion in the middle of the 95 um Iset1 well lay 47 um from the ring, beyond the 20 um of LU.a. A strip
+  of n+ ties under the vdd bar in the channel brings every finger within 11.2 um of a tie.
+* The small driver PMOS devices, 2 um apart, left gaps of 0.76 um between their ThickGateOx layers (TGO.e asks for
+  0.86 um). One ThickGateOx rectangle now covers each driver row.
+* The Metal3 extensions to the cascode and switch wells started at the ring of the mirror, 0.3 um short of the bus
+  ends, which left top_in1, top1, topw, top_in0 and top0 open in LVS. They now start on the buses.
+* The vdd bar in the channel stopped 0.2 um short of the tie ring, so the mirror sources reached vdd only through
+  the well, which signoff reports as a hidden open. The bar now runs onto the ring.
+* When the driver rows were narrowed, the vss column moved left and its Metal2 jog to xdump0 crossed the drain plate
+  of xpd0 and the xout0 drain strips, shorting vss to pd. vss now reaches xdump0 through a Metal4 drop right of the
+  Iset0 switches.
 
 Design failures
 ---------------

@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms crossings
+.PHONY: all rtl venv gmid layout pictures main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms crossings
 
 all: venv rtl
 
@@ -32,6 +32,12 @@ $(BUILD)/rtl/sequencer_model.spice: $(BUILD)/rtl/sequencer_cosim.so
 # drawn core, gds under build/layout
 layout: venv
 	$(PYTHON) layout/core.py $(BUILD)/layout
+
+# layout pictures in doc/
+pictures: layout
+	for cell in loop_amp steering; do \
+	    klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/layout_$$cell.png; \
+	done
 
 gmid: venv
 	$(PYTHON) design/gmid/gmid.py

@@ -565,7 +565,7 @@ def draw_loop_amp():
 
     # loads, side by side next to the cascode row
     load_y = casc_y + 2.45 + 0.43
-    loads = {name: resistor(cell, "rppd", 2, 37, loads_x[name], load_y) for name in "AB"}
+    loads = {name: resistor(cell, "rppd", 2, 34, loads_x[name], load_y) for name in "AB"}
     head = loads["B"].heads[0]
     via(cell, "metal1", "metal3", head[0], casc_y + 2.45, head[2], casc_y + 2.9)
     head = loads["A"].heads[0]

@@ -30,9 +30,9 @@ xfold_ref fold_ref ib vss vss sg13_hv_nmos w=154u l=0.6u ng=77
 xcasc_pd drain_pd casc fold_pd vss sg13_hv_nmos w=60u l=0.45u ng=20
 xcasc_ref aout casc fold_ref vss sg13_hv_nmos w=60u l=0.45u ng=20
 
-* loads, about 4.8 kOhm for a gain of 10.4 at tt
-xload_pd vdd drain_pd vss rppd w=2u l=37u
-xload_ref vdd aout vss rppd w=2u l=37u
+* loads, about 4.4 kOhm for a gain of 9.6 at tt, short enough for a 10 dB gain margin at eta 0.16
+xload_pd vdd drain_pd vss rppd w=2u l=34u
+xload_ref vdd aout vss rppd w=2u l=34u
 
 * cascode gate, a replica vgs on top of 10 uA in 35 kOhm, so the folding nodes sit near 0.35 V
 xcasc_source casc pref vdd vdd sg13_hv_pmos w=4u l=0.6u

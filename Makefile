@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout pictures main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms crossings
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms crossings
 
 all: venv rtl
 
@@ -33,6 +33,13 @@ $(BUILD)/rtl/sequencer_model.spice: $(BUILD)/rtl/sequencer_cosim.so
 layout: venv
 	$(PYTHON) layout/core.py $(BUILD)/layout
 
+# magic's extraction of the core with each device's fingers merged, the netlists the benches simulate
+extracted: layout
+	signoff extract layout/extract.toml
+	for cell in loop_amp steering; do \
+	    $(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 # layout pictures in doc/
 pictures: layout
 	for cell in loop_amp steering; do \
@@ -46,7 +53,7 @@ clean:
 	rm -rf $(BUILD)
 
 # unit tests of the measurements, then every sign-off configuration
-test: all layout
+test: all extracted
 	$(PYTHON) -m unittest discover -s tests
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \

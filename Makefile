@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac steering_run pin_step startup_100us startup_1ms crossings
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings
 
 all: venv rtl
 
@@ -70,13 +70,16 @@ main: all
 	$(PYTHON) -m portlase.plot $(BUILD)/main doc/prbs7_tt.png
 
 # design runs outside the sign-off rows, recorded in design/results
-design: gate_top gate_ac steering_run pin_step startup_100us startup_1ms
+design: gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms
 
 gate_top: all
 	design/record.sh gate_top --cells design/runs/gate_top.sp
 
 gate_ac: venv
 	design/record.sh gate_ac design/gate_driver/ac.sp
+
+loop_amp_ac: venv
+	design/record.sh loop_amp_ac design/loop_amp/ac.sp
 
 steering_run: venv
 	design/record.sh steering_run design/steering/switch.sp

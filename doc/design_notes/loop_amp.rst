@@ -6,7 +6,7 @@ Design
 
 loop_amp is a resistively loaded folded cascode. A PMOS pair (640u/0.45u each,
 bodies on the tail) takes 0.8 mA from a PMOS tail and folds into two 0.7 mA
-NMOS sinks. NMOS cascodes carry the difference into rppd loads of 4.8 kOhm to
+NMOS sinks. NMOS cascodes carry the difference into rppd loads of 4.4 kOhm to
 vdd. The output aout is the cascode drain on the vref side, so a rising pd
 raises aout. PD is the non-inverting input and the loop's only inversion is at
 the PD node.
@@ -42,21 +42,22 @@ aout   output    to the gate_driver follower
 Figures
 -------
 
-Loaded by gate_driver and sink, ideal 10 uA bias, sink at 15 mA. The input
+Loaded by gate_driver and sink, ideal 10 uA bias, sink at 15 mA, from
+``make loop_amp_ac`` (``design/results/loop_amp_ac.txt``). The input
 difference is pd - vref for the stated sink current.
 
 ========================== ======= ======= ======= =======
 figure                     tt      ss_hot  ss_cold ff_cold
 ========================== ======= ======= ======= =======
-gain A                     10.4    8.8     11.2    9.9
--3 dB frequency (MHz)      262     232     259     294
-output pole (MHz)          267     237     263     295
-folding pole (MHz)         987     906     1111    977
-input difference, 4.6 mA   -34 mV  30 mV   27 mV   -97 mV
-input difference, 27 mA    21 mV   105 mV  79 mV   -46 mV
-output range (V)           0.30 to 0.21 to 0.15 to 0.76 to
+gain A                     9.5     8.2     10.6    8.5
+-3 dB frequency (MHz)      275     244     273     311
+output pole (MHz)          281     250     278     311
+folding pole (MHz)         986     910     1114    944
+input difference, 4.6 mA   -49 mV  17 mV   18 mV   -120 mV
+input difference, 27 mA    11 mV   97 mV   74 mV   -60 mV
+output range (V)           0.43 to 0.25 to 0.19 to 0.98 to
                            3.30    3.00    3.00    3.60
-supply current (mA)        1.456   1.442   1.414   1.467
+supply current (mA)        1.457   1.445   1.416   1.470
 ========================== ======= ======= ======= =======
 
 Inside the loop A ranges from 7.8 (ss_hot, '1' at eta 0.08, aout near the
@@ -210,15 +211,14 @@ Layout failures met
 Unmet targets
 -------------
 
-- The output pole is 237 to 295 MHz against 350 MHz and the folding pole 0.91
+- The output pole is 250 to 311 MHz against 350 MHz and the folding pole 0.91
   to 1.11 GHz against 1.5 GHz. The input pair needs its width for gm at
   0.4 mA, and its drain capacitance sets the folding pole. Both poles are in
-  the loop runs, whose phase margin is 66.7 degrees or more.
-- The gain spread is 1.28 over corners with the ideal bias and 1.33 with the
-  bias block, against 1.1. The needed aout is referred to ground (gate plus
+  the loop runs.
+- The gain spread is 1.29 over corners with the ideal bias, against 1.1. The needed aout is referred to ground (gate plus
   the follower's vgs) while the balance point hangs from vdd, so at ss_hot
   (3.0 V, hot laser) the pair runs far from balance.
-- The supply current is 1.456 mA at tt against 1.40 mA.
+- The supply current is 1.457 mA at tt against 1.40 mA.
 
 Design failures met
 -------------------
@@ -238,3 +238,9 @@ Design failures met
   divider.
 - The first '0' bit at ss_hot was 3.4% low while the bias nodes recovered
   from the folding-node swing. The bias nodes are now held by cap_cmim.
+- With the core extracted, the loop's gain margin was 10.4 dB at tt with eta
+  0.16 in the '1' state, against the 10 dB row, because the phase reached
+  -180 degrees at 156 MHz with the loop only 10.7 dB down. The loads went from
+  37 um to 34 um. The gain margin is now 11.7 dB there and the phase margin
+  68.5 degrees, and the lowest crossover fell from 18.4 MHz to 16.4 MHz
+  (``signoff sim signoff/portlase.toml loop`` at the four corners).

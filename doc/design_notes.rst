@@ -45,8 +45,17 @@ Integration
 ===========
 
 The blocks are joined in ``spice/portlase.spice``, which also holds the
-estimated wire loads of every net that leaves a block. The benches include it
+estimated wire loads of every net that leaves a block. portlase_core has the
+breaks of every loop that a bench opens on ports of its own: the main loop
+between loop_amp and gate_driver (aout and driver_in), and the four follower
+loops of set_inputs. portlase joins each pair, so the loop-gain benches and
+the benches that run the closed chip read one netlist. The benches include it
 and take the leaf blocks from the sign-off configuration.
+
+The drawn core (loop_amp and steering) is simulated extracted in every bench.
+``make extracted`` runs Magic's extraction through ``signoff extract`` and
+``layout/merge_fingers.py`` writes each device's fingers back as one instance
+with the summed width and junction geometry, keeping every capacitor.
 
 Design failures met at integration
 ----------------------------------
@@ -79,3 +88,16 @@ Design failures met at integration
   small' in the isolbox junction of gate_driver when the largest time step was
   40 ns or 10 ns. With a 2 ns step, as in the 5 us bench, they finish at every
   corner, so the step stays at 2 ns (``time_step`` in ``benches/startup.sp``).
+- The loop bench combined its two injections with the current ratio
+  i(vinject)/(1 + i(vinject)). At tt, eta 0.16, '1' its loop gain predicted a
+  closed-loop response of +2.6 dB at 150 MHz where a current injected at PD
+  with the loop closed gave -6.9 dB, and the phase margin read 73.8 degrees
+  against 67.4. The ratio is negated, the combination is one control block
+  (``benches/models/double_injection.spice``) with a known-answer test
+  (``tests/test_loop_gain.py``), and the loop bench prints the largest
+  difference between L/(1+L) and the closed-loop response, at most 0.005 dB.
+- The extracted core, with one PSP instance for every finger (351 in loop_amp
+  and 162 in steering against 14 and 43 devices), made every transient bench
+  about three times slower (a track run at tt took 133 s against 41 s). The
+  fingers are merged after extraction, which gives the same tracking error to
+  0.002 %.

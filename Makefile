@@ -106,3 +106,7 @@ crossings: all
 	-$(CROSS) crossings_loop_amp design/loop_amp/ac.sp
 	-$(CROSS) crossings_gate_driver design/gate_driver/ac.sp
 	-$(CROSS) crossings_sink design/sink/sink.sp
+	-$(CROSS) crossings_iset1_loop --cells --param pin_cap=50p benches/iset1_loop.sp
+	-$(CROSS) crossings_iset0_loop --cells --param pin_cap=50p benches/iset0_loop.sp
+	-$(CROSS) crossings_loop --cells --param monitor_gain=0.16 --param state=1 benches/loop.sp
+	-POST=track $(CROSS) crossings_track --cells benches/track.sp

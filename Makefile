@@ -110,3 +110,6 @@ crossings: all
 	-$(CROSS) crossings_iset0_loop --cells --param pin_cap=50p benches/iset0_loop.sp
 	-$(CROSS) crossings_loop --cells --param monitor_gain=0.16 --param state=1 benches/loop.sp
 	-POST=track $(CROSS) crossings_track --cells benches/track.sp
+	-$(CROSS) crossings_window design/window/thresholds.sp
+	-POST=limit $(CROSS) crossings_limit --cells benches/limit.sp
+	-POST=drive_weak $(CROSS) crossings_drive_weak --cells benches/drive_weak.sp

@@ -17,7 +17,7 @@ vib_window ib_window 0 0.9
 
 xamp vdd 0 ib_amp pd aout loop_amp
 xdriver vdd 0 ib_driver aout gate gate_driver
-xsink gate ldk 0 0 sink
+xsink gate ldk 0 0 sense sink
 xlaser anode ldk pd laser eta={monitor_gain}
 
 * the '1' set current that steering sources into pd, the board's filter and pin

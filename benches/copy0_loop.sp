@@ -6,7 +6,7 @@ portlase copy0_loop: the ISET0 copy device's follower loop by double injection
 
 * the loop that holds the ISET0 copy device's drain at the pin voltage, opened at the pass device's gate
 xchip vdd 0 0 vddl din iset1 iset0 pd ldk test tclk pass done
-+ aout aout fvf1 fvf1 fvf0 fvf0 reg1 reg1 loop_out loop_in portlase_core
++ aout aout fvf1 fvf1 fvf0 fvf0 reg1 reg1 loop_out loop_in aout pd portlase_core
 vinject loop_out loop_in dc 0 ac 1
 iinject 0 loop_in dc 0 ac 0
 

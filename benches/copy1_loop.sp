@@ -6,7 +6,7 @@ portlase copy1_loop: the ISET1 copy device's follower loop by double injection
 
 * the loop that holds the ISET1 copy device's drain at the pin voltage, opened at the pass device's gate
 xchip vdd 0 0 vddl din iset1 iset0 pd ldk test tclk pass done
-+ aout aout fvf1 fvf1 fvf0 fvf0 loop_out loop_in reg0 reg0 portlase_core
++ aout aout fvf1 fvf1 fvf0 fvf0 loop_out loop_in reg0 reg0 aout pd portlase_core
 vinject loop_out loop_in dc 0 ac 1
 iinject 0 loop_in dc 0 ac 0
 

@@ -8,7 +8,7 @@ portlase iset1_loop: the ISET1 input's follower loop by double injection
 
 * the follower loop of ISET1 opened between its output and the pin device's gate
 xchip vdd 0 0 vddl din iset1 iset0 pd ldk test tclk pass done
-+ aout aout loop_out loop_in fvf0 fvf0 reg1 reg1 reg0 reg0 portlase_core
++ aout aout loop_out loop_in fvf0 fvf0 reg1 reg1 reg0 reg0 aout pd portlase_core
 vinject loop_out loop_in dc 0 ac 1
 iinject 0 loop_in dc 0 ac 0
 

@@ -8,7 +8,7 @@ portlase loop: loop gain by double injection at the follower input
 
 * the loop opened between loop_amp and gate_driver
 xchip vdd 0 0 vddl din iset1 iset0 pd ldk test tclk pass done
-+ loop_out loop_in fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 portlase_core
++ loop_out loop_in fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 loop_out pd portlase_core
 vinject loop_out loop_in dc 0 ac 1
 iinject 0 loop_in dc 0 ac 0
 

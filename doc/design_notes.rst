@@ -23,6 +23,7 @@ the way, with its cause and fix.
 .. include:: design_notes/gate_driver.rst
 .. include:: design_notes/sink.rst
 .. include:: design_notes/window.rst
+.. include:: design_notes/drive_limit.rst
 
 Test sequencer
 ==============
@@ -47,8 +48,10 @@ Integration
 The blocks are joined in ``spice/portlase.spice``, which also holds the
 estimated wire loads of every net that leaves a block. portlase_core has the
 breaks of every loop that a bench opens on ports of its own: the main loop
-between loop_amp and gate_driver (aout and driver_in), and the four follower
-loops of set_inputs. portlase joins each pair, so the loop-gain benches and
+between loop_amp and gate_driver (aout and driver_in), the four follower
+loops of set_inputs, and the drive limit's two outputs (limit_aout and
+limit_pd), which the limit benches open through probes. portlase joins each
+pair, so the loop-gain benches and
 the benches that run the closed chip read one netlist. The benches include it
 and take the leaf blocks from the sign-off configuration.
 
@@ -95,9 +98,22 @@ Design failures met at integration
   against 67.4. The ratio is negated, the combination is one control block
   (``benches/models/double_injection.spice``) with a known-answer test
   (``tests/test_loop_gain.py``), and the loop bench prints the largest
-  difference between L/(1+L) and the closed-loop response, at most 0.005 dB.
+  difference between L/(1+L) and the closed-loop response, at most 0.084 dB
+  over the 16 cases.
 - The extracted core, with one PSP instance for every finger (351 in loop_amp
   and 162 in steering against 14 and 43 devices), made every transient bench
   about three times slower (a track run at tt took 133 s against 41 s). The
   fingers are merged after extraction, which gives the same tracking error to
   0.002 %.
+- The limit bench's operating point, with the weak laser driving the sink to
+  the limit from the start, ended at ff_cold on the false isolbox point that
+  the gate_driver notes describe. It sets nodesets on GATE, the loop
+  amplifier output and the gate_driver bias.
+- One of 30 mismatch samples of the limit bench held the sink at 27.19 mA
+  instead of 26.9 mA, since the bench topped up the monitor current against
+  the ISET1 pin current while the loop locks to the mirror's output. A slow
+  servo on the top-up now holds the sink at 26.9 mA in every sample. Its first
+  integrating capacitor was 1 F, which held the time step near 0.1 ns at
+  fast and hot and made a 4 us run take over ten minutes. A 1 pF capacitor
+  with a scaled current gives the same servo in about a minute.
+

@@ -68,3 +68,23 @@ def window_average(time, values, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     level = np.interp(grid, time, values)
     return float(np.trapezoid(level, grid) / (stop - start))
+
+
+def crossing(time, values, level, rising, start=None):
+    """First instant after start where values cross level in the given direction, interpolated."""
+    begin = time[0] if start is None else start
+    above = values > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > begin))[0]
+    if len(edges) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {begin:g} s")
+    index = edges[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def window_extreme(time, values, start, stop, largest=True):
+    """Largest (or smallest) value over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no waveform points in {start}..{stop}")
+    return float(np.max(values[inside]) if largest else np.min(values[inside]))

@@ -16,6 +16,17 @@ COLUMNS = ["monitor", "iset1", "iset0", "drive"]
 LOCK_BAND = 0.05
 PIN_WINDOW = 10e-6
 
+# benches/limit.sp lets the weak laser drive the sink to the limit until 2 us, then holds it at 26.9 mA
+LIMIT_WINDOW = (1.5e-6, 2.0e-6)
+HOLD_WINDOW = (3.5e-6, 4.0e-6)
+HELD_DRIVE = 26.9e-3
+HELD_TOLERANCE = 0.002
+
+# the limit counts as engaged above this pull-down current and as let go below RELEASED
+ENGAGED = 10e-6
+RELEASED = 1e-6
+SETTLED_FRACTION = 0.8
+
 
 def pin_currents(time, waves):
     start = max(time[-1] / 2, time[-1] - PIN_WINDOW)
@@ -56,6 +67,13 @@ def extinction(name):
     return figures
 
 
+def peak_drive(time, waves):
+    """Highest drive current, and the highest monitor current against the ISET1 pin current."""
+    iset1, _ = pin_currents(time, waves)
+    return {"peak_ma": float(np.max(waves["drive"])) * 1e3,
+            "overshoot_pct": (float(np.max(waves["monitor"])) / iset1 - 1) * 100}
+
+
 def startup(time, waves):
     iset1, _ = pin_currents(time, waves)
     outside = np.abs(waves["monitor"] / iset1 - 1) > LOCK_BAND
@@ -63,7 +81,68 @@ def startup(time, waves):
         raise measure.MeasureError("the monitor current is outside the lock band at the end of the run")
     last = np.nonzero(outside)[0]
     lock = time[last[-1] + 1] if len(last) else time[0]
-    return {"lock_us": float(lock) * 1e6}
+    return {"lock_us": float(lock) * 1e6, **peak_drive(time, waves)}
+
+
+def limit(time, waves):
+    held = measure.window_average(time, waves["drive"], *HOLD_WINDOW)
+    if abs(held / HELD_DRIVE - 1) > HELD_TOLERANCE:
+        raise measure.MeasureError(f"the sink is held at {held * 1e3:.3f} mA, not at 26.9 mA")
+    imax = measure.window_average(time, waves["drive"], *LIMIT_WINDOW)
+    iset1 = measure.window_average(time, waves["iset1"], *LIMIT_WINDOW)
+    return {
+        "held_ma": held * 1e3,
+        "pulldown_ua": measure.window_average(time, waves["pull"], *HOLD_WINDOW) * 1e6,
+        "pd_sink_ua": measure.window_average(time, waves["pd_sink"], *HOLD_WINDOW) * 1e6,
+        "imax_ma": imax * 1e3,
+        "imax_per_iset1": imax / iset1,
+        "limit_pull_ua": measure.window_average(time, waves["pull"], *LIMIT_WINDOW) * 1e6,
+    }
+
+
+def din_edges(time, waves):
+    """DIN's fall and the rise after it, at half its high level."""
+    half = float(np.max(waves["din"])) / 2
+    fall = measure.crossing(time, waves["din"], half, rising=False)
+    return fall, measure.crossing(time, waves["din"], half, rising=True, start=fall)
+
+
+def drive_held(time, waves):
+    """Peak drive with DIN high from the start and after a later '1' edge."""
+    iset1, _ = pin_currents(time, waves)
+    fall, rise = din_edges(time, waves)
+    return {
+        "peak_ma": measure.window_extreme(time, waves["drive"], time[0], fall) * 1e3,
+        "edge_peak_ma": measure.window_extreme(time, waves["drive"], rise, time[-1]) * 1e3,
+        "overshoot_pct": (float(np.max(waves["monitor"])) / iset1 - 1) * 100,
+    }
+
+
+def drive_weak(time, waves):
+    """drive_held, and the release at the '0' between the two '1's."""
+    _, iset0 = pin_currents(time, waves)
+    fall, rise = din_edges(time, waves)
+    held_from = fall - 0.2 * (rise - fall)
+    figures = drive_held(time, waves)
+    imax = measure.window_average(time, waves["drive"], held_from, fall)
+    figures["imax_ma"] = imax * 1e3
+    if measure.window_extreme(time, waves["pull"], held_from, fall, largest=False) < ENGAGED:
+        print("note: the limit is not engaged before DIN falls, so no release is measured")
+        return figures
+
+    # the pull-down lets go, and the '0' settles without undershoot or a stuck level
+    let_go = measure.crossing(time, waves["pull"], RELEASED, rising=False, start=fall)
+    settled = fall + SETTLED_FRACTION * (rise - fall)
+    zero = float(np.interp(settled, time, waves["drive"]))
+    lowest = measure.window_extreme(time, waves["drive"], fall, settled, largest=False)
+    if not imax > zero:
+        raise measure.MeasureError("the drive at the settled '0' is not below the limit")
+    figures.update({
+        "release_ns": (let_go - fall) * 1e9,
+        "release_undershoot_pct": (zero - lowest) / (imax - zero) * 100,
+        "zero_error_pct": abs(float(np.interp(settled, time, waves["monitor"])) / iset0 - 1) * 100,
+    })
+    return figures
 
 
 BENCHES = {
@@ -71,6 +150,17 @@ BENCHES = {
     "prbs7": extinction("prbs7"),
     "sparse": extinction("sparse"),
     "startup": startup,
+    "limit": limit,
+    "drive_weak": drive_weak,
+    "drive_test": peak_drive,
+    "drive_open": drive_held,
+    "drive_dip": peak_drive,
+}
+
+BENCH_COLUMNS = {
+    "limit": COLUMNS + ["pull", "pd_sink"],
+    "drive_weak": COLUMNS + ["pull", "din"],
+    "drive_open": COLUMNS + ["din"],
 }
 
 
@@ -80,7 +170,7 @@ def main(argv):
     bench = argv[1]
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])
     try:
-        time, waves = measure.read_wrdata(folder / f"{bench}.txt", COLUMNS)
+        time, waves = measure.read_wrdata(folder / f"{bench}.txt", BENCH_COLUMNS.get(bench, COLUMNS))
         figures = BENCHES[bench](time, waves)
     except measure.MeasureError as error:
         sys.exit(f"{bench}: {error}")

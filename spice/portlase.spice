@@ -1,7 +1,8 @@
 * loop_out and driver_in, and each follower output and the gates it drives, are the
-* loop breaks of the loop-gain benches; portlase joins them
+* loop breaks of the loop-gain benches; limit_aout and limit_pd are the drive limit's
+* outputs, opened by the limit benches to measure their currents; portlase joins them
 .subckt portlase_core vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
-+ aout driver_in fvf1 pin_gate1 fvf0 pin_gate0 reg1 pass_gate1 reg0 pass_gate0
++ aout driver_in fvf1 pin_gate1 fvf0 pin_gate0 reg1 pass_gate1 reg0 pass_gate0 limit_aout limit_pd
 
 xbias vdd vss ib_buffer ib_steering ib_amp ib_driver ib_window bias
 xinput vdd vss din ib_buffer data data_b input_buffer
@@ -11,8 +12,9 @@ xinputs vdd vss ib_steering iset1 iset0 pref mirror1 mirror0 clamp_gate
 xsteering vdd vss pref mirror1 mirror0 clamp_gate pd sel_one_b sel_zero_b tmode iwin steering
 xamp vdd vss ib_amp pd aout loop_amp
 xdriver vdd vss ib_driver driver_in gate gate_driver
-xsink gate ldk pgnd vss sink
-xwindow vdd vss vddl ib_window iwin tmode gate in_window window
+xsink gate ldk pgnd vss sense sink
+xlimit vdd vss pgnd ib_driver sense pin_gate1 iset1 limit_aout limit_pd engaged drive_limit
+xwindow vdd vss vddl ib_window iwin tmode gate engaged in_window window
 xsequencer vddl vss test tclk in_window tmode_l tdata_l pass done sequencer
 
 * estimated wire loads
@@ -36,6 +38,8 @@ cw_iwin iwin vss 30f
 cw_in_window in_window vss 15f
 cw_aout aout vss 15f
 cw_gate gate vss 150f
+cw_sense sense vss 20f
+cw_engaged engaged vss 20f
 cw_pd pd vss 60f
 cw_ldk ldk vss 200f
 cw_iset1 iset1 vss 40f
@@ -46,5 +50,5 @@ cw_din din vss 40f
 
 .subckt portlase vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
 xcore vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
-+ aout aout fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 portlase_core
++ aout aout fvf1 fvf1 fvf0 fvf0 reg1 reg1 reg0 reg0 aout pd portlase_core
 .ends portlase

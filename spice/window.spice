@@ -1,8 +1,8 @@
-* sink unit cell for both replicas, kept equal to the sink's own unit
+* sink unit cell for the replica, kept equal to the sink's own unit
 .param replica_w=30u replica_ng=2 replica_l=0.45u
 .param replica_rw=2u replica_rl=10.5u
 
-.subckt window vdd vss vddl ib iwin tmode gate in_window
+.subckt window vdd vss vddl ib iwin tmode gate engaged in_window
 
 * iwin diode, 32 units of 8 uA, gm/id 8
 xwin_diode iwin iwin vss vss sg13_hv_nmos w=6.6u l=2u ng=1 m=32
@@ -10,42 +10,29 @@ xwin_diode iwin iwin vss vss sg13_hv_nmos w=6.6u l=2u ng=1 m=32
 xwin_copy feed_low iwin vss vss sg13_hv_nmos w=6.6u l=2u ng=1
 xwin_level feed feed feed_low vss sg13_hv_nmos w=6.6u l=2u ng=1
 
-* pmos diode and outputs, 4 uA units, gm/id 8
+* pmos diode and output, 4 uA units, gm/id 8
 xfeed_diode feed feed vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=2
-xfeed_high threshold_high feed vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=80
 xfeed_low threshold_low feed vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=5
 
-* sink replicas at 32 mA and 2 mA
-xreplica_high threshold_high threshold_high source_high vss sg13_hv_nmos w={replica_w} l={replica_l} ng={replica_ng}
-xdegen_high source_high vss vss rppd w={replica_rw} l={replica_rl}
+* sink replica at 2 mA
 xreplica_low threshold_low threshold_low source_low vss sg13_hv_nmos w={replica_w} l={replica_l} ng={replica_ng}
 xdegen_low source_low vss vss rppd w={replica_rw} l={replica_rl}
 
-* comparator bias, switched by tmode, 5 uA per branch at gm/id 10
+* comparator bias, switched by tmode, 5 uA at gm/id 10
 xbias ib ib vss vss sg13_hv_nmos w=10u l=1u ng=1
 xbias_copy bias_switch ib vss vss sg13_hv_nmos w=5u l=1u ng=1
 xbias_enable bias_p tmode bias_switch vss sg13_hv_nmos w=2u l=0.45u ng=1
 xbias_p bias_p bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
-xtail_high tail_high bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 xtail_low tail_low bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 
-* upper comparator, output low while gate is below threshold_high
-* small pair at gm/id 15 keeps the gate load light
-xhigh_gate high_diode gate tail_high tail_high sg13_hv_pmos w=4u l=0.45u ng=1
-xhigh_ref high_out threshold_high tail_high tail_high sg13_hv_pmos w=4u l=0.45u ng=1
-xhigh_mirror high_diode high_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
-xhigh_load high_out high_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
-
-* lower comparator, output low while gate is above threshold_low
+* comparator, output low while gate is above threshold_low
 xlow_ref low_diode threshold_low tail_low tail_low sg13_hv_pmos w=4u l=0.45u ng=1
 xlow_gate low_out gate tail_low tail_low sg13_hv_pmos w=4u l=0.45u ng=1
 xlow_mirror low_diode low_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
 xlow_load low_out low_diode vss vss sg13_hv_nmos w=2u l=1u ng=1
 
-* second stages, rail to rail, low while gate is outside
+* second stage, rail to rail, low while gate is below the threshold
 * twice the mirror width at twice its current for no systematic offset
-xhigh_stage below_high high_out vss vss sg13_hv_nmos w=4u l=1u ng=1
-xhigh_stage_load below_high bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 xlow_stage above_low low_out vss vss sg13_hv_nmos w=4u l=1u ng=1
 xlow_stage_load above_low bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 
@@ -53,16 +40,18 @@ xlow_stage_load above_low bias_p vdd vdd sg13_hv_pmos w=10u l=1u ng=1
 xmode_inv_p tmode_b tmode vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xmode_inv_n tmode_b tmode vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xbias_off bias_p tmode vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
-xhigh_park high_out tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xlow_park low_out tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xhigh_stage_park below_high tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xlow_stage_park above_low tmode_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* upper decision, the drive limit's engaged state
+xlimit_inv_p free engaged vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xlimit_inv_n free engaged vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
 * decision
-xand_p1 inside_b below_high vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
+xand_p1 inside_b free vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xand_p2 inside_b above_low vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xand_p3 inside_b tmode vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
-xand_n1 inside_b below_high and_mid vss sg13_hv_nmos w=1.5u l=0.45u ng=1
+xand_n1 inside_b free and_mid vss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xand_n2 and_mid above_low and_low vss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xand_n3 and_low tmode vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1
 xinside_p inside inside_b vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1

@@ -10,7 +10,7 @@ vaout aout 0 dc {level} ac 1
 .param level=2.0
 
 xdrv vdd_drv 0 ib_drv aout gate gate_driver
-xsink gate ldk 0 0 sink
+xsink gate ldk 0 0 sense sink
 
 * estimated wire load of the top level
 cw_gate gate 0 150f

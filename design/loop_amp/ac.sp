@@ -21,7 +21,7 @@ iout 0 aout dc 0 ac 0
 
 xamp vdd_amp 0 ib_amp pd aout loop_amp
 xdrv vdd_drv 0 ib_drv aout gate gate_driver
-xsink gate ldk 0 0 sink
+xsink gate ldk 0 0 sense sink
 
 * estimated wire loads of the top level
 cw_aout aout 0 15f

@@ -4,7 +4,7 @@ sink transconductance, gate voltage at 32 mA, drain headroom and gate capacitanc
 
 vgate gate 0 dc 1.0 ac 1
 vldk ldk 0 1.2
-xsink gate ldk 0 0 sink
+xsink gate ldk 0 0 sense sink
 
 .control
 set num_threads=1
@@ -42,7 +42,7 @@ echo "RESULT ldk_for_29m7" $&v_knee "i_at_2v0" $&i_2v0
 * gate capacitance at 15 mA, ldk at ac ground
 alter vgate dc=$vg15
 op
-let rdeg = v(xsink.source)/(-i(vldk))
+let rdeg = v(sense)/(-i(vldk))
 echo "RESULT degeneration_ohm" $&rdeg
 ac lin 1 1meg 1meg
 let cgate = -imag(i(vgate))/(2*pi*1e6)

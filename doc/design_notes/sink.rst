@@ -25,6 +25,7 @@ gate   input     from gate_driver
 ldk    output    sink drain, to the laser cathode
 pgnd   ground    source return, bonded apart from vss
 vss    ground    body and resistor substrate
+sense  output    top of the degeneration, the drive limit's input
 ====== ========= ==================================================
 
 Figures

@@ -1,35 +1,10 @@
 steering
 ========
 
-The steering block takes the two set currents in at the ISET1 and ISET0 pins, copies each into a PMOS cascode
-mirror and sends one of the two copies into PD, as the select lines from data_select ask. In test mode it also
-sources a quarter of Iset1 into the window's iwin pin.
-
-Set-current inputs
-------------------
-
-Each pin is held near 0.3 V by a flipped voltage follower. A common-gate NMOS (xcg1, xcg0) has its source at the
-pin and its gate at gate_ref, and a 2.5 uA PMOS source feeds its drain. That drain drives the gate of the pin
-device (xpin1, xpin0), which sinks Iset plus the 2.5 uA. The pin then sits one common-gate Vgs below gate_ref,
-whatever Iset, supply and temperature are. gate_ref is made by a replica of the common-gate device, at the same
-size and current, whose source sits on the pin reference. Both inputs run their common-gate devices at the same
-current density, so the two pins agree to the mismatch of those devices. A 1.35 pF cap_cmim from the follower node
-to the pin splits the two poles of each loop, and a small NMOS (xstart1, xstart0) pulls the follower node up while
-the pin is still high at power-up.
-
-The pin reference is vdd/11 from eleven equal rppd units (330 kOhm). It is a ratio of like resistors, so neither
-process nor temperature moves it, and it follows the supply by 27 mV at each end of 3.0 to 3.6 V, which moves the
-pin currents by 1.25 %. The other two sources considered were a zero-temperature-coefficient NMOS Vgs divided by
-3.4, whose spread at fixed current density is about +-55 mV in the gm/ID tables (+-16 mV at the pin, before the
-bias current moves it), and a bandgap on npn13G2, which would add a second self-biased circuit and its start-up
-for a few millivolts. The replica's 2.5 uA is returned from the tap by xtap_sink, whose vds matches that of the
-reference sink through xref_casc, so the tap stays within 0.7 mV of vdd/11.
-
-Each pin device has a copy (xcopy1, xcopy0) whose drain is held at the pin voltage by a second follower loop: a
-common-gate NMOS like xcg1 senses the copy's drain and drives a PMOS pass device (xpass1, xpass0) between the
-mirror input and the copy. The pass device carries Iset plus the fixed current of the pin loop less the fixed
-current of the copy loop, so the mirror input receives Iset alone. The pin and copy devices are long (l = 2 um and
-4 um) because the kit models a 3 nm length mismatch that does not shrink with area.
+The steering block copies the two set currents that set_inputs sinks from its mirror inputs (mirror1, mirror0)
+into PMOS cascode mirrors and sends one of the two copies into PD, as the select lines from data_select ask. In
+test mode it also sources a quarter of Iset1 into the window's iwin pin. It is the drawn leaf of the core, with the
+mirror pairs in common-centroid arrays.
 
 Mirrors and switches
 --------------------
@@ -61,9 +36,10 @@ Ports
 pin          direction function
 ============ ========= ==============================================================
 vdd, vss     supply    3.0 to 3.6 V and ground
-ib           input     10 uA from the bias block into a 32u/4u NMOS diode
-iset1        input     Iset1 flowing in, pin held at vdd/11
-iset0        input     Iset0 flowing in, pin held at vdd/11
+pref         input     2.5 uA PMOS reference gate from set_inputs
+mirror1      input     Iset1 mirror input, sunk by set_inputs
+mirror0      input     Iset0 mirror input, sunk by set_inputs
+clamp_gate   input     Iset1/400 into the cascode-gate chain, sunk by set_inputs
 pd           output    Iset1 or Iset0, sourced from vdd
 sel_one_b    input     low selects Iset1 into pd, 16u and 8u inverter gates
 sel_zero_b   input     low selects Iset0 into pd, 16u and 8u inverter gates
@@ -74,7 +50,7 @@ iwin         output    Iset1/4 into the window's NMOS diode, nothing when tmode 
 Figures
 -------
 
-Schematic, bias block in place, ISET1 and ISET0 fed from an ideal 2.5 V reference through 2136 Ohm and
+Schematic, bias block and set_inputs in place, ISET1 and ISET0 fed from an ideal 2.5 V reference through 2136 Ohm and
 23160 Ohm with 2 pF on each pin, PD held at 1.0 V by a source. The fast and hot column is the ff libraries at
 105 C and 3.0 V. Errors are the PD current against the pin current.
 

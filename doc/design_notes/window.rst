@@ -1,21 +1,25 @@
 window
 ======
 
-The window comparator tells the test sequencer whether the sink gate lies between two thresholds. Each threshold is
-the gate voltage of a 1/100 replica of the sink at a known current, so it tracks the sink over process, supply and
-temperature. The upper threshold corresponds to 32 mA in the sink, between the 26.9 mA an in-range laser needs and
-the 38 mA a weak laser needs. The lower one corresponds to 2 mA, below the smallest in-range '0' of 4.6 mA.
-in_window is high while the lower threshold < GATE < the upper threshold, and only in test mode.
+The window tells the test sequencer whether the laser can be served. Its lower decision compares the sink gate with
+the gate voltage of a 1/100 replica of the sink at 2 mA, below the smallest in-range '0' of 4.6 mA, so the threshold
+tracks the sink over process, supply and temperature. Its upper decision is the drive limit's engaged flag. A laser
+that needs more than the limit engages it at '1' and reads outside the window at every corner. in_window is high
+while GATE is above the lower threshold and the limit is not engaged, and only in test mode.
+
+An earlier version had a second comparator on GATE against a replica at 32 mA. With the drive limit placed near
+28.5 mA, such a threshold would have to sit in a gap of about 35 mV of GATE, against replica chains that spread by
+5% over the corners and by some 17 mV with mismatch, so it was removed.
 
 Circuit
 -------
 
 In test mode the steering block sources Iset1/4 (257.5 uA at the tested Iset1) into iwin, where it flows in an NMOS
-diode of 32 units (l 2 um). One unit copies 8 uA into a PMOS diode of two units, and PMOS copies of 80 and 5 units
-give 322 uA and 20.1 uA, 1.25 and 0.078 times iwin. A diode-connected NMOS in series with the copying unit lowers
-its drain towards the diode's own voltage, which halves its channel-length error.
+diode of 32 units (l 2 um). One unit copies 8 uA into a PMOS diode of two units, and a PMOS copy of 5 units gives
+20.1 uA, 0.078 times iwin. A diode-connected NMOS in series with the copying unit lowers its drain towards the
+diode's own voltage, which halves its channel-length error.
 
-Each current flows in a diode-connected replica unit of the sink (one sg13_hv NMOS unit with one rppd unit to vss).
+The current flows in a diode-connected replica unit of the sink (one sg13_hv NMOS unit with one rppd unit to vss).
 The unit is set by parameters at the top of the netlist, which must equal the sink's own unit:
 
 .. list-table:: Replica unit
@@ -31,15 +35,16 @@ The unit is set by parameters at the top of the netlist, which must equal the si
      - 2 um, 10.5 um
      - rppd unit, 100 times the sink's degeneration (1.4 kOhm)
 
-Two comparators have sg13_hv PMOS input pairs (w 4 um, l 0.45 um, bodies tied to their tails) with NMOS mirror
-loads and a common-source second stage each, all at 5 uA from the 10 uA bias. PMOS pairs suit the low
-threshold near 0.7 V, and the sweep from 0.4 V to 2.0 V gave correct decisions at every corner. The second stages
-give rail-to-rail levels to a three-input NAND of the two decisions and tmode. A cross-coupled stage of sg13_hv NMOS pull-downs and sg13_lv PMOS keepers on VDDL, followed by an lv
+The comparator has an sg13_hv PMOS input pair (w 4 um, l 0.45 um, bodies tied to the tail) with an NMOS mirror
+load and a common-source second stage, both at 5 uA from the 10 uA bias. A PMOS pair suits the threshold near
+0.7 V. The second stage gives a rail-to-rail level to a three-input NAND of the lower decision, the inverted engaged
+flag and tmode. A cross-coupled stage of sg13_hv NMOS pull-downs and sg13_lv PMOS keepers on VDDL, followed by an lv
 inverter, shifts the result down to in_window.
 
-With tmode low the bias branch is switched off, its PMOS gate is pulled to VDD, both comparator outputs and both
-second stages are parked low, and the NAND holds in_window low. iwin is zero in that state, so the block draws only
-leakage.
+With tmode low the bias branch is switched off, its PMOS gate is pulled to VDD, the comparator output and the
+second stage are parked low, and the NAND holds in_window low. iwin is zero in that state, so the block draws only
+leakage. The engaged flag is a VDD-level output of drive_limit that is low unless the limit sinks more than about
+10 uA, so it is read only through the NAND in test mode.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -64,18 +69,23 @@ leakage.
      - VDD-level test mode
    * - gate
      - input
-     - sink gate, about 5 fF of load
+     - sink gate, about 3 fF of load
+   * - engaged
+     - input
+     - VDD-level, high while the drive limit is engaged
    * - in_window
      - output
-     - VDDL-level, high while GATE lies between the thresholds in test mode
+     - VDDL-level, high in test mode while GATE is above the threshold and the limit is not engaged
 
 Performance
 -----------
 
-The thresholds come from an operating point with iwin at 257.5 uA. The equivalent sink current is that of a
-100-unit sink with the same parameters, its gate at the threshold and its drain at 1 V. The transient run drives
-GATE from 150 Ohm with 3 pF, ramps it at 0.08 V/us across both thresholds, and steps it between 0.4 V, 1.1 V and
-2.0 V. Response is the delay from a GATE step, or from tmode rising with GATE inside, to in_window.
+The threshold comes from an operating point with iwin at 257.5 uA and the engaged flag low. The equivalent sink
+current is that of a 100-unit sink with the same parameters, its gate at the threshold and its drain at 1 V. The
+transient run drives GATE from 150 Ohm with 3 pF, ramps it at 0.08 V/us from 0.4 V to 2.0 V and back, steps it,
+and drives the engaged flag high from 50 us to 52 us with GATE inside. Response is the delay from a GATE step, from
+tmode rising with GATE inside or from an edge of the engaged flag, to in_window. The figures are those of
+``design/results/window_engaged.txt``.
 
 .. list-table:: Design runs
    :header-rows: 1
@@ -85,16 +95,6 @@ GATE from 150 Ohm with 3 pF, ramps it at 0.08 V/us across both thresholds, and s
      - ss_hot
      - ss_cold
      - ff_cold
-   * - upper threshold (V)
-     - 1.453
-     - 1.573
-     - 1.564
-     - 1.338
-   * - upper threshold as sink current (mA)
-     - 32.5
-     - 31.9
-     - 31.6
-     - 33.3
    * - lower threshold (V)
      - 0.695
      - 0.715
@@ -105,56 +105,53 @@ GATE from 150 Ohm with 3 pF, ramps it at 0.08 V/us across both thresholds, and s
      - 2.18
      - 2.14
      - 2.34
-   * - upper trip on the ramps, up and down (V)
-     - 1.458, 1.448
-     - 1.578, 1.567
-     - 1.568, 1.559
-     - 1.343, 1.334
    * - lower trip on the ramps, up and down (V)
      - 0.700, 0.691
      - 0.720, 0.710
      - 0.806, 0.797
      - 0.663, 0.655
    * - response to tmode rising (ns)
-     - 150
-     - 145
-     - 119
-     - 147
+     - 12.7
+     - 13.3
+     - 13.4
+     - 12.0
    * - slowest response to a GATE step (ns)
-     - 16.4
-     - 15.8
-     - 15.1
-     - 16.8
+     - 12.3
+     - 13.2
+     - 14.1
+     - 11.2
+   * - response to the engaged flag, slowest edge (ns)
+     - 1.6
+     - 1.8
+     - 1.7
+     - 1.5
    * - current in test mode (uA)
-     - 379
-     - 372
-     - 370
-     - 388
+     - 41.0
+     - 39.9
+     - 40.2
+     - 42.5
    * - current with tmode low (nA)
-     - 0.06
-     - 1.4
-     - 0.7
-     - 0.4
+     - 0.008
+     - 0.15
+     - 0.98
+     - 0.05
    * - GATE disturbance at tmode rising (mV)
-     - 0.24
-     - 0.21
      - 0.17
-     - 0.21
+     - 0.15
+     - 0.12
+     - 0.15
 
-The ramp trips lie about 5 mV either side of the operating-point thresholds. This is the comparators' delay of
-about 60 ns at 0.08 V/us, since there is no hysteresis. The currents exclude iwin and the 10 uA bias. With the first
-replica unit (w 20 um, rppd l 11.35 um, 1.5 kOhm) the upper threshold was 1.553 V at tt and 1.690 V at ss_hot, for
-31.5 mA to 33.2 mA, so the thresholds must be rerun whenever the sink's unit changes.
+The ramp trips lie about 5 mV either side of the operating-point threshold. This is the comparator's delay of about
+60 ns at 0.08 V/us, since there is no hysteresis. The currents exclude iwin and the 10 uA bias, so the block draws
+about 300 uA in test mode with iwin, within the 0.35 mA budgeted. The threshold must be rerun whenever the sink's
+unit changes.
 
 Limitations
 -----------
 
-The test-mode current is 379 uA at tt against 0.35 mA. The two replicas alone carry 344 uA, so the budget leaves
-6 uA for the mirrors and both comparators, which need about 35 uA.
-
-The equivalent lower-threshold current is 2.1 mA to 2.3 mA rather than 2 mA. The replica runs at 20 uA in weak
-inversion with its drain at its gate, while the sink's drain sits higher, and drain-induced barrier lowering raises
-the sink's current at the same gate voltage.
+The equivalent threshold current is 2.1 mA to 2.3 mA rather than 2 mA. The replica runs at 20 uA in weak inversion
+with its drain at its gate, while the sink's drain sits higher, and drain-induced barrier lowering raises the sink's
+current at the same gate voltage.
 
 Design notes
 ------------

@@ -44,40 +44,58 @@ bias feeds every analog block from one constant-gm reference.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/portlase.toml` on the
-schematic (transistor-level SPICE with estimated wire loads), at the corners
+Every figure below comes from `signoff run signoff/portlase.toml`, with the
+drawn core (loop_amp and steering) extracted for capacitance from its layout
+and the other blocks as schematics with estimated wire loads, at the corners
 tt, ss_hot, ss_cold and ff_cold, at eta 0.08 and 0.16 where the row asks. The
 worst value over all runs of the row is given. The same run writes the full
-table to `build/signoff/portlase/spec/table.md`.
+table to `build/signoff/portlase/spec/table.md`. The last two rows come from
+the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
+`signoff run signoff/steering.toml`, on their extracted layouts.
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| settled '1' error at tt | at most 5 % | 0.119 % | tt | signoff run, schematic |
-| settled '0' error at tt | at most 5 % | 0.815 % | tt | signoff run, schematic |
-| settled '1' error, every corner | at most 5 % | 0.178 % | ff_cold, eta 0.08 | signoff run, schematic |
-| settled '0' error, every corner | at most 5 % | 0.974 % | ss_cold, eta 0.08 | signoff run, schematic |
-| settled '1' error, 30 mismatch samples | at most 5 % | 0.678 % | tt, eta 0.08 | signoff run, schematic |
-| settled '0' error, 30 mismatch samples | at most 5 % | 1.51 % | tt, eta 0.08 | signoff run, schematic |
-| extinction ratio, PRBS7, lowest | at least 9.85 dB | 10.32 dB | ff_cold, eta 0.16 | signoff run, schematic |
-| extinction ratio, PRBS7, highest | at most 10.85 dB | 10.40 dB | ss_cold, eta 0.08 | signoff run, schematic |
-| extinction ratio, 1000000000, lowest | at least 9.85 dB | 10.32 dB | ff_cold, eta 0.16 | signoff run, schematic |
-| extinction ratio, 1000000000, highest | at most 10.85 dB | 10.38 dB | ss_cold, eta 0.08 | signoff run, schematic |
-| loop phase margin | at least 60 deg | 73.8 deg | tt, eta 0.16, '1' | signoff run, schematic |
-| start-up from a 5 us supply ramp | at most 20 us | 6.09 us | ss_cold | signoff run, schematic |
-| drive current rise, 10-90 % | at most 25 ns | 16.2 ns | ss_hot, eta 0.08 | signoff run, schematic |
-| drive current fall, 90-10 % | at most 25 ns | 15.9 ns | ss_hot, eta 0.08 | signoff run, schematic |
-| pulse-width distortion | at most 6 ns | 0.32 ns | ff_cold, eta 0.08 | signoff run, schematic |
-| PASS for an in-range laser | 1 | 1 | every corner, eta 0.08 and 0.16 | signoff run, schematic |
-| PASS low with DONE for a weak laser | 1 | 1 | every corner, eta 0.03 | signoff run, schematic |
-| TEST to DONE | at most 20 us | 7.45 us | every corner | signoff run, schematic |
-| supply current, laser drive excluded | at most 6 mA | 4.96 mA | tt | signoff run, schematic |
+| settled '1' error at tt | at most 5 % | 0.444 % | tt | signoff run, extracted core |
+| settled '0' error at tt | at most 5 % | 0.705 % | tt | signoff run, extracted core |
+| settled '1' error, every corner | at most 5 % | 0.546 % | ff_cold, eta 0.08 | signoff run, extracted core |
+| settled '0' error, every corner | at most 5 % | 1.55 % | ss_hot, eta 0.08 | signoff run, extracted core |
+| settled '1' error, 30 mismatch samples | at most 5 % | 1.36 % | tt, eta 0.08 | signoff run, extracted core |
+| settled '0' error, 30 mismatch samples | at most 5 % | 1.68 % | tt, eta 0.08 | signoff run, extracted core |
+| extinction ratio, PRBS7, lowest | at least 9.85 dB | 10.30 dB | ff_cold, eta 0.08 | signoff run, extracted core |
+| extinction ratio, PRBS7, highest | at most 10.85 dB | 10.43 dB | ss_hot, eta 0.08 | signoff run, extracted core |
+| extinction ratio, 1000000000, lowest | at least 9.85 dB | 10.31 dB | ff_cold, eta 0.08 | signoff run, extracted core |
+| extinction ratio, 1000000000, highest | at most 10.85 dB | 10.42 dB | ss_hot, eta 0.08 | signoff run, extracted core |
+| loop phase margin | at least 60 deg | 67.5 deg | tt, eta 0.16, '1' | signoff run, extracted core |
+| loop gain margin (project row) | at least 10 dB | 11.7 dB | ss_cold, eta 0.16, '1' | signoff run, extracted core |
+| loop gain against the closed-loop response (project row) | at most 0.5 dB | 0.084 dB | ss_cold, eta 0.16, '1' | signoff run, extracted core |
+| ISET1 pin loop phase margin, 2 and 50 pF (project row) | at least 60 deg | 85.5 deg | ff_cold, 50 pF | signoff run, extracted core |
+| ISET0 pin loop phase margin, 2 and 50 pF (project row) | at least 60 deg | 65.6 deg | ff_cold, 50 pF | signoff run, extracted core |
+| start-up from a 5 us supply ramp | at most 20 us | 7.10 us | ss_cold | signoff run, extracted core |
+| drive current rise, 10-90 % | at most 25 ns | 17.2 ns | ss_hot, eta 0.08 | signoff run, extracted core |
+| drive current fall, 90-10 % | at most 25 ns | 16.6 ns | ss_hot, eta 0.08 | signoff run, extracted core |
+| pulse-width distortion | at most 6 ns | 0.68 ns | ff_cold, eta 0.08 | signoff run, extracted core |
+| PASS for an in-range laser | 1 | 1 | every corner, eta 0.08 and 0.16 | signoff run, extracted core |
+| PASS low with DONE for a weak laser | 1 | 1 | every corner, eta 0.03 | signoff run, extracted core |
+| TEST to DONE | at most 20 us | 7.45 us | ff_cold | signoff run, extracted core |
+| supply current, laser drive excluded | at most 6 mA | 5.30 mA | tt | signoff run, extracted core |
+| drive limit I_max (project rows) | 26.9 to 30 mA | 27.69 to 28.53 mA | ff_cold, ss_hot | signoff run, extracted core |
+| drive limit I_max, 30 mismatch samples (project rows) | 26.9 to 30 mA | 27.50 to 28.70 mA | tt | signoff sim ... limit --samples 30, extracted core |
+| drive limit pull-down at 26.9 mA (project row) | at most 1 uA | 0.13 uA | ff_cold | signoff run, extracted core |
+| drive limit loop phase margin (project row) | at least 60 deg | 63.9 deg | ff_cold, photodiode open | signoff run, extracted core |
+| peak drive, weak laser, open photodiode, test, start-up, supply dip (project rows) | at most 30 mA | 29.8 mA | ss_hot, supply dip | signoff run, extracted core |
+| peak drive after a '0' to '1' edge, weak laser (project row) | at most 30 mA | 33.4 mA, unmet | ss_hot | signoff run, extracted core |
+| peak drive after a '0' to '1' edge, open photodiode (project row) | at most 30 mA | 33.9 mA, unmet | tt | signoff run, extracted core |
 | model against transistors, settled '1' | at most 1 % | not built | | open |
 | sequencer bench, reset test and flow | no failures, no negative slack | not built | | open |
-| RMS jitter, estimate from .noise (stretch) | at most 400 ps | 61.7 ps | ss_hot | signoff run, schematic |
+| RMS jitter, estimate from .noise (stretch) | at most 400 ps | 60.7 ps | ss_hot | signoff run, extracted core |
+| loop_amp bandwidth, loaded by gate_driver and the sink | at least 177 MHz | 198.9 MHz | ss_hot | signoff run signoff/loop_amp.toml, extracted |
+| steering ratio into PD, 30 mismatch samples | 9.85 to 10.85 dB | 10.302 to 10.395 dB | tt | signoff run signoff/steering.toml, extracted |
 
-In the loop bench of the same run the loop crosses over at 17.0 to 42.1 MHz, with a gain margin of 6.1 dB or
-more, and the low-frequency loop gain is positive (negative feedback) in every
-case. Items not built yet are listed in `signoff/pending`.
+In the loop bench of the same run the loop crosses over at 16.4 to 44.2 MHz,
+and the low-frequency loop gain is negative feedback in every case. Both drawn
+blocks pass KLayout DRC and netgen LVS in their own configurations. Items not
+built yet, and the two unmet edge rows with their best figures, are listed in
+`signoff/pending`.
 
 ## Running
 
@@ -101,9 +119,10 @@ The plot below is the one `make main` writes (schematic, tt, eta 0.08).
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3.11
-with the packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS
+The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, KLayout,
+Magic and Netgen (which `signoff` runs for DRC, extraction and LVS), Python 3.11
+with the packages of `requirements.txt` (gdstk draws the layout), the IHP SG13G2
+PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which is the present state.
 
@@ -116,5 +135,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 | benches | the sign-off decks, the laser and board models and the data patterns |
 | design | gm/ID tables, design decks, corner headers and recorded design runs |
 | portlase | Python measurements, data patterns and plots |
+| layout | the gdstk script of the drawn core, its extraction settings and the layout pictures |
+| tests | unit tests, their cases and the planted faults |
 | doc | design notes, design review and plots |
 | signoff | the sign-off configuration, the locked limits and the pending list |

@@ -33,7 +33,7 @@ bservo 0 servo i = v(servo_on) * (i(v.xlaser.vdrive) / 26.9m - 1) * 1p / 200n
 cservo servo 0 1p
 
 * the isolbox p-well diode can lure newton into a false point, so the follower starts near its solution
-.nodeset v(xchip.gate)=1.4 v(xchip.aout)=2.2 v(xchip.ib_driver)=0.85
+.nodeset v(xchip.gate)=1.4 v(aout)=2.2 v(xchip.ib_driver)=0.85
 .options method=gear reltol=1e-4 rshunt=1e10
 .tran 0.5n 4u
 

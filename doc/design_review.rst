@@ -73,7 +73,9 @@ under ``design/results/`` is named.
      - testmode with eta 0.03 at every corner, the gate_top run
      - the weak laser reads PASS low with DONE high at every corner. The
        upper decision is now the drive limit's engaged state (R12), so GATE
-       only has to reach the limit, which it does at every corner. The
+       only has to reach the limit. With the limit opened, GATE rises
+       633 mV (ss_cold) or more above its level at I_max
+       (``design/results/gate_top.txt``). The
        follower's overdrive is 0.17 to 0.21 V, above the 0.1 V of the plan,
        and is listed in ``signoff/pending``.
    * - R5

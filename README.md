@@ -79,8 +79,8 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 | TEST to DONE | at most 20 us | 7.45 us | ff_cold | signoff run, extracted core |
 | supply current, laser drive excluded | at most 6 mA | 5.30 mA | tt | signoff run, extracted core |
 | drive limit I_max (project rows) | 26.9 to 30 mA | 27.69 to 28.53 mA | ff_cold, ss_hot | signoff run, extracted core |
-| drive limit I_max, 30 mismatch samples (project rows) | 26.9 to 30 mA | 27.50 to 28.70 mA | tt | signoff sim ... limit --samples 30, extracted core |
-| drive limit pull-down at 26.9 mA (project row) | at most 1 uA | 0.13 uA | ff_cold | signoff run, extracted core |
+| drive limit I_max, 30 mismatch samples (project rows) | 26.9 to 30 mA | 27.50 to 28.70 mA | tt | signoff run, extracted core |
+| drive limit pull-down at 26.9 mA (project rows) | at most 1 uA | 0.12 uA, 0.13 uA in 30 mismatch samples | ff_cold, tt | signoff run, extracted core |
 | drive limit loop phase margin (project row) | at least 60 deg | 63.9 deg | ff_cold, photodiode open | signoff run, extracted core |
 | peak drive, weak laser, open photodiode, test, start-up, supply dip (project rows) | at most 30 mA | 29.8 mA | ss_hot, supply dip | signoff run, extracted core |
 | peak drive after a '0' to '1' edge, weak laser (project row) | at most 30 mA | 33.4 mA, unmet | ss_hot | signoff run, extracted core |
@@ -88,8 +88,8 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 | model against transistors, settled '1' | at most 1 % | not built | | open |
 | sequencer bench, reset test and flow | no failures, no negative slack | not built | | open |
 | RMS jitter, estimate from .noise (stretch) | at most 400 ps | 60.7 ps | ss_hot | signoff run, extracted core |
-| loop_amp bandwidth, loaded by gate_driver and the sink | at least 177 MHz | 198.9 MHz | ss_hot | signoff run signoff/loop_amp.toml, extracted |
-| steering ratio into PD, 30 mismatch samples | 9.85 to 10.85 dB | 10.302 to 10.395 dB | tt | signoff run signoff/steering.toml, extracted |
+| loop_amp bandwidth, loaded by gate_driver and the sink | at least 177 MHz | 209.0 MHz | ss_hot | signoff run signoff/loop_amp.toml, extracted |
+| steering ratio into PD, 30 mismatch samples | 9.85 to 10.85 dB | 10.301 to 10.407 dB | tt | signoff run signoff/steering.toml, extracted |
 
 In the loop bench of the same run the loop crosses over at 16.4 to 44.2 MHz,
 and the low-frequency loop gain is negative feedback in every case. Both drawn

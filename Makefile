@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings cpd_min plots limit_edge_attempts
 
 all: venv rtl
 
@@ -67,7 +67,7 @@ main: all
 	design/run_deck.sh --cells benches/prbs7.sp tt $(BUILD)/main
 	grep -E '^iset[01]_' $(BUILD)/main/run.log
 	$(PYTHON) -m portlase.post prbs7 $(BUILD)/main
-	$(PYTHON) -m portlase.plot $(BUILD)/main doc/prbs7_tt.png
+	$(PYTHON) -m portlase.plot prbs7 $(BUILD)/main doc/prbs7_tt.png
 
 # design runs outside the sign-off rows, recorded in design/results
 design: gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms
@@ -113,3 +113,53 @@ crossings: all
 	-$(CROSS) crossings_window design/window/thresholds.sp
 	-POST=limit $(CROSS) crossings_limit --cells benches/limit.sp
 	-POST=drive_weak $(CROSS) crossings_drive_weak --cells benches/drive_weak.sp
+
+# the sequencer through the stock ORFS flow, then its route violations and worst slack
+.PHONY: sequencer_flow
+sequencer_flow:
+	flow/run.sh run
+	python3 -m portlase.flow_report $(BUILD)/flow/run
+
+# sequencer logic in Icarus: the cases around the model under cocotb, and the reset test
+.PHONY: sequencer_bench sequencer_reset
+sequencer_bench: venv
+	$(PYTHON) -m portlase.sequencer_bench cases
+
+sequencer_reset: venv
+	$(PYTHON) -m portlase.sequencer_bench reset
+
+# smallest CPD that keeps the loop's phase margin, worst state and monitor gain, for the datasheet
+CPD_VALUES := 180p 160p 140p 120p 100p
+cpd_min: all
+	for cpd in $(CPD_VALUES); do \
+	    TARGET=cpd_min design/record.sh cpd_min_$$cpd --cells --param cpd_board=$$cpd \
+	        --param monitor_gain=0.16 --param state=1 benches/loop.sp || exit 1; \
+	done
+
+# datasheet plots: the worst loop gain and the start-up on the extracted core, the test sequence
+SIM_RUNS := $(BUILD)/signoff/portlase.sim
+plots: all extracted
+	signoff sim signoff/portlase.toml loop --corner tt
+	$(PYTHON) -m portlase.plot loop $(SIM_RUNS).loop/spec/loop/tt_monitor_gain_0.16_state_1 doc/loop_gain_tt.png
+	signoff sim signoff/portlase.toml startup --corner ss_hot
+	$(PYTHON) -m portlase.plot startup $(SIM_RUNS).startup/spec/startup/ss_hot doc/startup_ss_hot.png
+	design/run_deck.sh --cells design/runs/test_sequence.sp tt $(BUILD)/plots/test
+	$(PYTHON) -m portlase.plot test $(BUILD)/plots/test doc/test_sequence_tt.png
+
+
+# loop model: parameters from the block decks of benches/model at the four corners with the
+# drawn core extracted, then its long-run predictions from the committed parameter files
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+.PHONY: model_parameters model_prbs
+model_parameters: all extracted
+	for corner in $(MODEL_CORNERS); do \
+	    $(PYTHON) -m portlase.model_blocks $$corner || exit 1; \
+	done
+	$(PYTHON) -m portlase.model_predict parameters design/results/model_parameters.txt
+
+model_prbs: venv
+	$(PYTHON) -m portlase.model_predict prbs design/results/model_prbs.txt
+
+# the three designs of the drive limit run against a weak laser's '1' edge, the records of peak_weak_edge
+limit_edge_attempts: all
+	for attempt in 1 2 3; do design/drive_limit/edge_attempts.sh $$attempt || exit 1; done

@@ -24,6 +24,7 @@ the way, with its cause and fix.
 .. include:: design_notes/sink.rst
 .. include:: design_notes/window.rst
 .. include:: design_notes/drive_limit.rst
+.. include:: design_notes/model.rst
 
 Test sequencer
 ==============
@@ -41,6 +42,17 @@ a d_cosim instance loads (``spice/sequencer.spice``). The wrapper
 one output vector (DONE, PASS, TDATA, TMODE), because vlnggen reorders separate
 ports. Bridges at sg13g2 standard-cell levels join it to the VDDL pins and to
 the level shifters of data_select and window.
+
+The '1' level is held for the start cycle and its 36 counted cycles, and the
+'0' level for its 36 cycles alone, so the '0' samples read IN_WINDOW 31 to 34
+cycles after TDATA falls, one cycle earlier than the '1' samples after TMODE
+rises. Both levels settle for more than 3 us, against some 20 ns that the
+window needs. In simulation an unknown IN_WINDOW at a sample leaves the result
+unchanged, because the comparison skips an x condition, so the benches drive
+IN_WINDOW from the first cycle.
+
+.. include:: design_notes/sequencer_verification.rst
+.. include:: design_notes/sequencer_flow.rst
 
 Integration
 ===========

@@ -220,7 +220,8 @@ under ``design/results/`` is named.
      - input_buffer design runs at TTL levels
      - rise and fall delays differ by 2.7 to 10.5 ns at TTL levels
        (``design/results/input_buffer.txt``), listed in ``signoff/pending``.
-       The datasheet figure is not written yet.
+       The datasheet gives pulse-width distortion at TTL levels at every
+       corner from the pwd_ttl row (stretch) of the same run.
    * - P2
      - Nothing limited the laser current to 30 mA. A cold weak laser needs
        38.3 mA, so with DIN high the loop held it there, and with the

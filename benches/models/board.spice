@@ -19,7 +19,8 @@ vset0 set0_sense iset0 0
 cset0 iset0 0 2p
 
 * photodiode filter capacitor and pin
-cpd pd 0 200p
+.param cpd_board=200p
+cpd pd 0 {cpd_board}
 cpd_pin pd 0 2p
 
 * tester inputs on the logic outputs

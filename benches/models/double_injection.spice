@@ -15,6 +15,7 @@ let loop = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
 set loop_plot = $curplot
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
+wrdata loop_gain.txt loop_db loop_phase
 let lf_gain_db = loop_db[0]
 let loop_sign = real(loop[0]) / abs(real(loop[0]))
 echo "lf_gain_db = $&lf_gain_db"

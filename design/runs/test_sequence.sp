@@ -1,0 +1,49 @@
+test_sequence: the production test of an in-range laser, waveforms for the datasheet
+.param monitor_gain=0.08
+
+.include spice/portlase.spice
+.include build/rtl/sequencer_model.spice
+.include benches/models/laser.spice
+.include benches/models/board.spice
+.include benches/models/chip.spice
+
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vanode anode 0 {vdd}
+xlaser anode ldk pd laser eta={monitor_gain}
+vdata din_source 0 0
+
+* TEST rises at 0.5 us, tester clock from 50 ohm with 2 ns edges
+vtest test_source 0 pwl(0 0 0.5u 0 0.502u {vddl})
+vtclk tclk_source 0 pulse(0 {vddl} 0.05u 2n 2n 48n 100n)
+
+.options method=gear reltol=1e-4 rshunt=1e10
+.tran 1n 20u
+
+.control
+save v(test) v(pass) v(done) v(vddl) i(vset1) i(vset0) i(v.xlaser.vdrive) i(v.xlaser.vmonitor) v(xchip.xcore.in_window)
+run
+wrdata test_sequence.txt v(test) v(done) v(pass) i(v.xlaser.vdrive) i(v.xlaser.vmonitor) v(xchip.xcore.in_window)
+
+meas tran logic_supply find v(vddl) at=20u
+let half = logic_supply / 2
+meas tran test_rise when v(test)=$&half rise=1
+let done_rise = -1
+meas tran done_rise when v(done)=$&half rise=1
+meas tran pass_end find v(pass) at=20u
+meas tran done_end find v(done) at=20u
+let done_high = done_end gt half
+let pass = done_high and (pass_end gt half)
+let fail = done_high and (pass_end lt half)
+echo "pass = $&pass"
+echo "fail = $&fail"
+if done_rise gt 0
+  let done_us = (done_rise - test_rise) * 1e6
+  echo "done_us = $&done_us"
+else
+  echo "note: DONE never rose within 20 us"
+end
+.endc
+
+.include benches/models/pins_tran.spice
+.end

@@ -1,0 +1,250 @@
+=================
+portlase datasheet
+=================
+
+portlase is a DC to 10 Mb/s laser diode driver for IHP SG13G2 (sg13_hv devices, 3.0 V to 3.6 V, -40 C to
+105 C), made for an industrial fiber link in place of an RS485 copper hop. An automatic peak-to-peak control loop
+forces the back-facet monitor photodiode current to Iset1 during a '1' and to Iset0 during a '0', within each
+bit, so the extinction ratio follows the ratio of the two set resistors (10.35 dB at the tested currents) with no
+line coding and no average-power loop. A drive limit keeps the laser current at or below I_max, a fixed multiple
+of Iset1, in every mode. A TEST pin and a 10 MHz tester clock run a production test that tells whether the sink
+can serve the laser.
+
+Function
+========
+
+The data bit selects Iset1 or Iset0, which the steering block sources into the PD pin. The photodiode takes the
+monitor current out of the same node, and the difference flows in R2 (100 kOhm on chip) and the external CPD
+(200 pF), which set the loop's dominant pole. The loop amplifier compares PD with VREF and drives a source-degenerated
+sink through a source follower until the monitor current equals the selected set current. The drive limit senses
+the sink current across its degeneration, Kelvin to PGND, and pulls the amplifier output down once it passes
+I_max.
+
+::
+
+   DIN --> input_buffer --> data_select --> steering ==Iset1 or Iset0==> PD --+-- CPD 200 pF, photodiode
+                                ^             ^    ^                          |
+                    TMODE,TDATA |         ISET1    ISET0                   R2 +--> (+)
+                                |                                             |      loop_amp --> gate_driver --> GATE
+   TEST,TCLK --> sequencer -----+                                     VREF ---+--> (-)   ^                       |
+   PASS,DONE <-- sequencer <-- IN_WINDOW <-- window <-- engaged -- drive_limit --+        |                       |
+                                                ^                     ^                   +-- pull-down           |
+                                                +--------------- GATE +-- sense <-- sink <------------------------+
+                                                                                      |
+                                                                                     LDK (laser cathode), PGND
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - domain
+     - function
+   * - VDD, VSS
+     - 3.0 V to 3.6 V
+     - analog supply and ground
+   * - PGND
+     -
+     - sink return, bonded apart from VSS
+   * - VDDL
+     - 1.08 V to 1.32 V
+     - sequencer and level shifters
+   * - DIN
+     - VDD
+     - data, threshold at VDD/2
+   * - ISET1, ISET0
+     - about VDD/11
+     - set currents, from external resistors to a reference
+   * - PD
+     - VDD
+     - photodiode cathode and CPD
+   * - LDK
+     - VDD
+     - laser cathode, at most I_max
+   * - TEST, TCLK
+     - VDDL
+     - production test enable (low resets the sequencer) and 10 MHz tester clock
+   * - PASS, DONE
+     - VDDL
+     - test result, valid while DONE is high
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Iset1
+     -
+     - 1.03
+     -
+     - mA
+   * - Iset0
+     -
+     - 95
+     -
+     - uA
+   * - CPD
+     - 140
+     - 200
+     -
+     - pF
+   * - laser drive, in range
+     - 4.6
+     -
+     - 26.9
+     - mA
+   * - data rate
+     - 0
+     -
+     - 10
+     - Mb/s
+
+The lowest CPD is that of the design run ``make cpd_min`` (schematic core, loop at eta 0.16 in the '1' state,
+``design/results/cpd_min_*.txt``): with 140 pF the phase margin is 60.2 degrees at tt and 60.9 to 64.4 degrees at
+the other corners, and with 120 pF it falls to 54.7 degrees at tt. The gain margin at 140 pF is 9.2 to 10.6 dB.
+
+Set currents
+============
+
+Each ISET pin is held at VDD/11 (0.300 V at 3.3 V, 0.273 V to 0.327 V over supply) by a flipped voltage follower
+that sinks the pin current. With a resistor R from a reference VR,
+
+    Iset = (VR - VDD/11) / R
+
+so the tested currents come from 2136 Ohm and 23160 Ohm to 2.5 V. The pin voltage follows the supply, so Iset
+moves by 1.25 % at each end of the supply range. The extinction ratio is Iset1/Iset0, the ratio of the two
+resistors' currents.
+
+The drive limit and the window are fixed multiples of the ISET1 pin current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - relation
+     - at the tested Iset1
+   * - I_max
+     - 27.22 to 27.36 times I(ISET1) over the corners
+     - 27.69 mA to 28.53 mA
+   * - window, lower threshold
+     - the gate voltage of a 1/100 sink replica at 0.0195 times I(ISET1)
+     - 2.14 mA to 2.34 mA of sink current with LDK at 1 V, 2.40 mA to 2.65 mA with LDK at 1.5 V
+   * - window, upper decision
+     - the drive limit engaged
+     - I_max
+
+An open ISET1 pin leaves I_max at about 70 uA, so the laser stays dark. The I_max figures come from the limit bench
+of ``signoff run signoff/portlase.toml``, the thresholds with LDK at 1 V from the window design runs
+(``design/results/window_engaged.txt``) and those at 1.5 V from the model's block runs
+(``design/results/model_parameters.txt``).
+
+Electrical characteristics
+==========================
+
+The table comes from ``signoff run signoff/portlase.toml`` at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+105 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the drawn core (loop_amp and steering) extracted
+for capacitance and the other blocks as schematics. Min and max are taken over every run of the row, and typ is
+the median of the tt runs. The bench laser has a threshold of 4 mA at -40 C to 14 mA at 105 C and a monitor gain
+(eta) of 0.08 or 0.16 mA/mA, and a weak laser has 0.03 mA/mA.
+
+.. include:: characteristics.rst
+
+The two '0' to '1' edge rows of the drive limit are above 30 mA. The limit's loop catches a slow rise within a
+fraction of a milliampere, but a weak laser's edge rises at about 1 mA/ns and passes I_max before the limit acts.
+
+Monitor overshoot on the start-up ramp (``startup`` bench, same run) is 0.2 % at tt, 0.1 % at ss_hot, 18.6 % at
+ss_cold and 0.4 % at ff_cold. In the supply dip (VDD from its corner value to 1.2 V for 20 us and back in 5 us)
+it is 18.4 % at tt and 21.4 % at ss_hot, with the drive at most 29.8 mA.
+
+Production test
+===============
+
+TEST high starts the sequence. The sequencer forces a '1' and then a '0' and reads IN_WINDOW, which is high while
+GATE is above the lower threshold and the drive limit is not engaged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - TCLK cycles
+     - time at 10 MHz
+   * - TEST synchronised, TMODE high, TDATA = 1
+     - 2
+     - 0.2 us
+   * - settle, then IN_WINDOW high for 4 consecutive samples
+     - 32 + 4
+     - 3.6 us
+   * - TDATA = 0, settle and sample
+     - 32 + 4
+     - 3.6 us
+   * - DONE high, PASS high only if all eight samples were high
+     - 1
+     - 7.5 us in all
+
+TEST low resets the sequencer at once. An in-range laser reads PASS high, and a weak laser, an open photodiode or
+a dead laser engages the limit at '1' and reads PASS low, both with DONE high.
+
+.. image:: test_sequence_tt.png
+
+Layout
+======
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - area
+     - source
+   * - loop_amp
+     - 34,883 um2
+     - ``signoff run signoff/loop_amp.toml``, drawn by ``layout/core.py``
+   * - steering
+     - 29,255 um2
+     - ``signoff run signoff/steering.toml``, drawn by ``layout/steering.py``
+   * - sequencer
+     - 63 cells, 1,227 um2 in a 94.7 um square
+     - ``make sequencer_flow`` (stock ORFS flow)
+
+The other blocks are not drawn yet.
+
+.. image:: layout_loop_amp.png
+
+.. image:: layout_steering.png
+
+Plots
+=====
+
+Drive and monitor current on PRBS7 at tt, eta 0.08 (``make main``, schematic core):
+
+.. image:: prbs7_tt.png
+
+Loop gain at the case with the lowest phase margin, tt, eta 0.16, '1' (``make plots``, extracted core):
+
+.. image:: loop_gain_tt.png
+
+Start-up on the 5 us supply ramp at ss_hot, where the drive peaks highest (``make plots``, extracted core):
+
+.. image:: startup_ss_hot.png

@@ -1,0 +1,5 @@
+create_clock -name TCLK -period 100.0000 [get_ports {clk}]
+set_propagated_clock [get_clocks {TCLK}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+set_max_fanout 8.0000 [current_design]

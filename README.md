@@ -85,8 +85,14 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 | peak drive, weak laser, open photodiode, test, start-up, supply dip (project rows) | at most 30 mA | 29.8 mA | ss_hot, supply dip | signoff run, extracted core |
 | peak drive after a '0' to '1' edge, weak laser (project row) | at most 30 mA | 33.4 mA, unmet | ss_hot | signoff run, extracted core |
 | peak drive after a '0' to '1' edge, open photodiode (project row) | at most 30 mA | 33.9 mA, unmet | tt | signoff run, extracted core |
-| model against transistors, settled '1' | at most 1 % | not built | | open |
-| sequencer bench, reset test and flow | no failures, no negative slack | not built | | open |
+| model against transistors, settled '1' | at most 1 % | 0.267 % | ff_cold, eta 0.08 | signoff run, model bench on the extracted core |
+| model, extinction ratio over PRBS15 (project rows) | 9.85 to 10.85 dB | 10.312 to 10.367 dB | ff_cold, ss_hot | signoff run, model |
+| model, loop error at '0' (project row) | at most 2 % | 0.91 % | ff_cold, eta 0.16 | signoff run, model |
+| sequencer bench around the model, failures | 0 | 0 | 26 cases, every corner's parameters | signoff run, RTL in Icarus |
+| sequencer outputs unknown after reset | 0 | 0 | | signoff run, RTL in Icarus |
+| sequencer route violations | 0 | 0 | | signoff run, stock ORFS flow |
+| sequencer setup and hold slack, 5 % derate | at least 0 ns | 9.65 ns, 0.126 ns | slow, fast | signoff run, stock ORFS flow |
+| pulse-width distortion, TTL input (stretch) | at most 6 ns | PWD_TTL | | signoff run, extracted core |
 | RMS jitter, estimate from .noise (stretch) | at most 400 ps | 60.7 ps | ss_hot | signoff run, extracted core |
 | loop_amp bandwidth, loaded by gate_driver and the sink | at least 177 MHz | 209.0 MHz | ss_hot | signoff run signoff/loop_amp.toml, extracted |
 | steering ratio into PD, 30 mismatch samples | 9.85 to 10.85 dB | 10.301 to 10.407 dB | tt | signoff run signoff/steering.toml, extracted |
@@ -111,7 +117,15 @@ configuration in `signoff/`, are
     make test
 
 `bash .ci/run` installs the system and Python packages first and then runs
-`make test`, as CI does.
+`make test`, as CI does. The Python environment is `build/venv`, made by
+`make venv` from the machine's Python 3.11.7.
+
+Other targets record design runs in `design/results` or write the datasheet's
+plots: `make design`, `make crossings`, `make cpd_min`, `make model_parameters`,
+`make model_prbs`, `make limit_edge_attempts`, `make plots`, `make pictures` and
+`make sequencer_flow`. The datasheet is `doc/datasheet.rst`, and
+`doc/design_notes.rst` and `doc/design_review.rst` hold the design notes and the
+review.
 
 The plot below is the one `make main` writes (schematic, tt, eta 0.08).
 
@@ -121,8 +135,10 @@ The plot below is the one `make main` writes (schematic, tt, eta 0.08).
 
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, KLayout,
 Magic and Netgen (which `signoff` runs for DRC, extraction and LVS), Python 3.11
-with the packages of `requirements.txt` (gdstk draws the layout), the IHP SG13G2
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a verdict of SIGNOFF PASS
+with the packages of `requirements.txt` (gdstk draws the layout, cocotb runs the
+sequencer bench), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a verdict of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which is the present state.
 
@@ -132,6 +148,8 @@ is signed off. SIGNOFF OPEN means that everything that failed is listed in
 |---|---|
 | spice | one subcircuit per block and the top level `portlase.spice` |
 | rtl | the test sequencer and its d_cosim wrapper |
+| flow | the stock ORFS flow settings and script for the sequencer |
+| model | the loop model's parameter files, one per corner |
 | benches | the sign-off decks, the laser and board models and the data patterns |
 | design | gm/ID tables, design decks, corner headers and recorded design runs |
 | portlase | Python measurements, data patterns and plots |

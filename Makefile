@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings cpd_min plots limit_edge_attempts
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings cpd_min plots limit_edge_attempts datasheet_table
 
 all: venv rtl
 
@@ -163,3 +163,7 @@ model_prbs: venv
 # the three designs of the drive limit run against a weak laser's '1' edge, the records of peak_weak_edge
 limit_edge_attempts: all
 	for attempt in 1 2 3; do design/drive_limit/edge_attempts.sh $$attempt || exit 1; done
+
+# the datasheet's characteristics from the last signoff run of portlase
+datasheet_table: venv
+	$(PYTHON) -m portlase.datasheet $(BUILD)/signoff/portlase/spec/values.csv "signoff run signoff/portlase.toml" > doc/characteristics.rst

@@ -1,6 +1,6 @@
-=================
+==================
 portlase datasheet
-=================
+==================
 
 portlase is a DC to 10 Mb/s laser diode driver for IHP SG13G2 (sg13_hv devices, 3.0 V to 3.6 V, -40 C to
 105 C), made for an industrial fiber link in place of an RS485 copper hop. An automatic peak-to-peak control loop
@@ -164,13 +164,18 @@ of ``signoff run signoff/portlase.toml``, the thresholds with LDK at 1 V from th
 Electrical characteristics
 ==========================
 
-The table comes from ``signoff run signoff/portlase.toml`` at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+The tables come from ``signoff run signoff/portlase.toml`` (in ``bash .ci/run`` of a clean clone) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 105 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the drawn core (loop_amp and steering) extracted
-for capacitance and the other blocks as schematics. Min and max are taken over every run of the row, and typ is
+for capacitance and the other blocks as schematics, and are written by ``python3 -m portlase.datasheet`` from that
+run's values (``make datasheet_table``). Min and max are taken over every run of the row, and typ is
 the median of the tt runs. The bench laser has a threshold of 4 mA at -40 C to 14 mA at 105 C and a monitor gain
 (eta) of 0.08 or 0.16 mA/mA, and a weak laser has 0.03 mA/mA.
 
 .. include:: characteristics.rst
+
+DIN's threshold is half the supply, so a TTL source (0.4 V to 2.4 V) is cut above its 1.4 V midpoint and each '1'
+is shortened, most at 3.6 V (ff_cold), where the pulse-width distortion reaches 10.8 ns against 0.68 ns with
+rail-to-rail levels. The TTL row is printed only and gates nothing.
 
 The two '0' to '1' edge rows of the drive limit are above 30 mA. The limit's loop catches a slow rise within a
 fraction of a milliampere, but a weak laser's edge rises at about 1 mA/ns and passes I_max before the limit acts.

@@ -36,6 +36,16 @@ class Table(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("has no value", result.stderr)
 
+    def test_pulse_width_by_corner_takes_the_largest(self):
+        rows = {"pulse_width_distortion": [("tt monitor_gain=0.08", 0.2, "ns"), ("tt monitor_gain=0.16", 0.5, "ns"),
+                                           ("ss_hot", 0.3, "ns")],
+                "pwd_ttl": [("tt", 6.5, "ns"), ("ss_hot", 4.0, "ns")]}
+        text = datasheet.pwd_table(rows, "a run", corners=("tt", "ss_hot"))
+        self.assertIn("   * - tt\n     - 0.5\n     - 6.5", text)
+        self.assertIn("   * - ss_hot\n     - 0.3\n     - 4", text)
+        with self.assertRaises(KeyError):
+            datasheet.pwd_table(rows, "a run", corners=("ff_cold",))
+
     def test_not_a_values_table_fails(self):
         with tempfile.NamedTemporaryFile("w", suffix=".csv") as handle:
             handle.write("name,number\na,1\n")

@@ -92,7 +92,7 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 | sequencer outputs unknown after reset | 0 | 0 | | signoff run, RTL in Icarus |
 | sequencer route violations | 0 | 0 | | signoff run, stock ORFS flow |
 | sequencer setup and hold slack, 5 % derate | at least 0 ns | 9.65 ns, 0.126 ns | slow, fast | signoff run, stock ORFS flow |
-| pulse-width distortion, TTL input (stretch) | at most 6 ns | PWD_TTL | | signoff run, extracted core |
+| pulse-width distortion, TTL input (stretch, printed only) | at most 6 ns | 10.8 ns, 2.4 ns to 10.8 ns | ff_cold (3.6 V) | signoff run, extracted core |
 | RMS jitter, estimate from .noise (stretch) | at most 400 ps | 60.7 ps | ss_hot | signoff run, extracted core |
 | loop_amp bandwidth, loaded by gate_driver and the sink | at least 177 MHz | 209.0 MHz | ss_hot | signoff run signoff/loop_amp.toml, extracted |
 | steering ratio into PD, 30 mismatch samples | 9.85 to 10.85 dB | 10.301 to 10.407 dB | tt | signoff run signoff/steering.toml, extracted |

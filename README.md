@@ -118,7 +118,9 @@ configuration in `signoff/`, are
 
 `bash .ci/run` installs the system and Python packages first and then runs
 `make test`, as CI does. The Python environment is `build/venv`, made by
-`make venv` from the machine's Python 3.11.7.
+`make venv` from the machine's Python 3.11.7. The Makefile puts `build/venv/bin`
+first on PATH, so a `signoff` command run by hand needs the same, because the
+sequencer bench imports cocotb from that environment.
 
 Other targets record design runs in `design/results` or write the datasheet's
 plots: `make design`, `make crossings`, `make cpd_min`, `make model_parameters`,
@@ -140,7 +142,10 @@ sequencer bench), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
 `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
 sign-off command. Only a verdict of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which is the present state.
+`signoff/pending`, which is the present state. `signoff run --release` gives
+SIGNOFF PASS for loop_amp and steering, and SIGNOFF OPEN for portlase, where 51
+of 53 rows are met, the three planted faults are caught, and the two '0' to '1'
+edge rows of the drive limit stay unmet with their three recorded designs.
 
 ## Contents
 

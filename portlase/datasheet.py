@@ -57,10 +57,21 @@ def read_values(path):
     return rows
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where' field, such as tt in 'tt monitor_gain=0.08'."""
+    return where.split()[0]
+
+
+def require(rows, row, run):
+    if row not in rows:
+        raise KeyError(f"row {row} has no value in {run}")
+    return rows[row]
+
+
 def summary(entries):
     """Least, typical (the median of the runs at tt) and greatest of a row's values."""
     values = [value for _, value, _ in entries]
-    typical = sorted(value for where, value, _ in entries if where.split()[0] == "tt")
+    typical = sorted(value for where, value, _ in entries if corner_of(where) == "tt")
     middle = len(typical) // 2
     if not typical:
         median = None
@@ -88,26 +99,23 @@ def table(rows, run):
         "     - unit",
     ]
     for label, row, conditions in CHARACTERISTICS:
-        if row not in rows:
-            raise KeyError(f"row {row} has no value in {run}")
-        least, typical, greatest = summary(rows[row])
+        entries = require(rows, row, run)
+        least, typical, greatest = summary(entries)
         lines += [f"   * - {label}", f"     - {conditions}", f"     - {number(least)}", f"     - {number(typical)}",
-                  f"     - {number(greatest)}", f"     - {rows[row][0][2]}"]
+                  f"     - {number(greatest)}", f"     - {entries[0][2]}"]
     return "\n".join(lines) + "\n"
 
 
 def at_corner(entries, corner):
     """The largest value of a row at one corner, over its other conditions."""
-    values = [value for where, value, _ in entries if where.split()[0] == corner]
+    values = [value for where, value, _ in entries if corner_of(where) == corner]
     if not values:
         raise KeyError(f"no value at {corner}")
     return max(values)
 
 
 def pwd_table(rows, run, corners=("tt", "ss_hot", "ss_cold", "ff_cold")):
-    for row in ("pulse_width_distortion", "pwd_ttl"):
-        if row not in rows:
-            raise KeyError(f"row {row} has no value in {run}")
+    rail, ttl = require(rows, "pulse_width_distortion", run), require(rows, "pwd_ttl", run)
     lines = [
         ".. list-table:: Pulse-width distortion by corner",
         "   :header-rows: 1",
@@ -117,8 +125,7 @@ def pwd_table(rows, run, corners=("tt", "ss_hot", "ss_cold", "ff_cold")):
         "     - TTL input, 0.4 V to 2.4 V (ns)",
     ]
     for corner in corners:
-        lines += [f"   * - {corner}", f"     - {number(at_corner(rows['pulse_width_distortion'], corner))}",
-                  f"     - {number(at_corner(rows['pwd_ttl'], corner))}"]
+        lines += [f"   * - {corner}", f"     - {number(at_corner(rail, corner))}", f"     - {number(at_corner(ttl, corner))}"]
     return "\n".join(lines) + "\n"
 
 

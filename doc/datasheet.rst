@@ -164,7 +164,7 @@ of ``signoff run signoff/portlase.toml``, the thresholds with LDK at 1 V from th
 Electrical characteristics
 ==========================
 
-The tables come from ``signoff run signoff/portlase.toml`` (in ``bash .ci/run`` of a clean clone) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+The tables come from ``signoff run signoff/portlase.toml`` (in ``bash .ci/run`` of a clean clone of commit 56ff877) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 105 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the drawn core (loop_amp and steering) extracted
 for capacitance and the other blocks as schematics, and are written by ``python3 -m portlase.datasheet`` from that
 run's values (``make datasheet_table``). Min and max are taken over every run of the row, and typ is

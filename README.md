@@ -44,7 +44,8 @@ bias feeds every analog block from one constant-gm reference.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/portlase.toml`, with the
+Every figure below comes from `signoff run signoff/portlase.toml` as
+`bash .ci/run` ran it on a clean clone of commit 56ff877, with the
 drawn core (loop_amp and steering) extracted for capacitance from its layout
 and the other blocks as schematics with estimated wire loads, at the corners
 tt, ss_hot, ss_cold and ff_cold, at eta 0.08 and 0.16 where the row asks. The

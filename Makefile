@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings cpd_min plots limit_edge_attempts datasheet_table
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms startup_anode_length bias_runs drive_hold bias_previous crossings cpd_min plots limit_edge_attempts datasheet_table
 
 all: venv rtl
 
@@ -70,7 +70,7 @@ main: all
 	$(PYTHON) -m portlase.plot prbs7 $(BUILD)/main doc/prbs7_tt.png
 
 # design runs outside the sign-off rows, recorded in design/results
-design: gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms
+design: gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms bias_runs drive_hold
 
 gate_top: all
 	design/record.sh gate_top --cells design/runs/gate_top.sp
@@ -93,6 +93,41 @@ startup_100us: all
 startup_1ms: all
 	POST=startup design/record.sh startup_1ms --cells --param ramp=1m benches/startup.sp
 
+# the bias block alone: operating point, start-up ramps, the bias_good threshold, output compliance
+bias_runs: venv
+	TARGET=$@ design/record.sh bias_op design/bias/op.sp
+	TARGET=$@ design/record.sh bias_startup design/bias/startup.sp
+	TARGET=$@ design/record.sh bias_good_threshold design/bias/good_threshold.sp
+	TARGET=$@ design/record.sh bias_compliance design/bias/compliance.sp
+
+# drive_hold alone: its thresholds, the pd clamp while held, and the release
+drive_hold: venv
+	design/record.sh drive_hold design/drive_hold/hold.sp
+
+# the restart and sweep benches on the bias block of commit 469d921, whose start-up only a supply edge
+# triggers, with the ib_hold output added; it has no bias_good, so a resistor to vss gives the port a node
+PREVIOUS_BIAS := $(BUILD)/design/bias_previous
+bias_previous: all
+	mkdir -p $(PREVIOUS_BIAS)
+	git show 469d921:spice/bias.spice | sed -e '1s/$$/ ib_hold bias_good/' \
+	    -e '/^xcas_window /a xout_hold ohold pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=2\nxcas_hold ib_hold cgate ohold vdd sg13_hv_pmos w=40u l=1u ng=2' \
+	    -e 's/^\.ends bias$$/rgood bias_good vss 1meg\n.ends bias/' > $(PREVIOUS_BIAS)/bias.spice
+	for bench in bias_restart bias_sweep; do \
+	    sed '1a .include $(PREVIOUS_BIAS)/bias.spice' benches/$$bench.sp > $(PREVIOUS_BIAS)/$$bench.sp; \
+	done
+	-POST=bias_restart TARGET=$@ design/record.sh bias_previous_restart $(PREVIOUS_BIAS)/bias_restart.sp
+	-POST=bias_sweep TARGET=$@ design/record.sh bias_previous_sweep $(PREVIOUS_BIAS)/bias_sweep.sp
+
+# the anode-up start-up bench at its sign-off length against a run 10 us longer, every corner and monitor gain
+STARTUP_ANODE_GAINS := 0 0.03 0.08
+startup_anode_length: all
+	for gain in $(STARTUP_ANODE_GAINS); do \
+	    POST=startup_anode TARGET=$@ design/record.sh startup_anode_$${gain}_15us --cells \
+	        --param monitor_gain=$$gain benches/startup_anode.sp || exit 1; \
+	    POST=startup_anode TARGET=$@ design/record.sh startup_anode_$${gain}_25us --cells \
+	        --param monitor_gain=$$gain --param settle=25u benches/startup_anode.sp || exit 1; \
+	done
+
 # each block's shortest bench at the crossings of the specification's ranges, once, recorded
 CROSSINGS := cross_ss_cold_3v6 cross_ff_hot_3v0 cross_ss_fast_passives cross_ff_slow_passives
 CROSS := TARGET=crossings CORNERS="$(CROSSINGS)" design/record.sh
@@ -100,6 +135,10 @@ CROSS := TARGET=crossings CORNERS="$(CROSSINGS)" design/record.sh
 crossings: all
 	-$(CROSS) crossings_bias_op design/bias/op.sp
 	-$(CROSS) crossings_bias_startup design/bias/startup.sp
+	-$(CROSS) crossings_bias_good_threshold design/bias/good_threshold.sp
+	-POST=bias_restart $(CROSS) crossings_bias_restart --cells benches/bias_restart.sp
+	-POST=bias_sweep $(CROSS) crossings_bias_sweep --cells benches/bias_sweep.sp
+	-$(CROSS) crossings_drive_hold design/drive_hold/hold.sp
 	-$(CROSS) crossings_input_buffer design/input_buffer/threshold.sp
 	-$(CROSS) crossings_data_select design/data_select/select.sp
 	-$(CROSS) crossings_steering design/steering/dc.sp

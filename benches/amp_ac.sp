@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vanode anode 0 {vdd}
 
 * bias block; outputs for blocks not in this bench end in sources at a diode's level
-xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
 vib_buffer ib_buffer 0 0.9
 vib_steering ib_steering 0 0.9
 vib_window ib_window 0 0.9

@@ -1,4 +1,4 @@
-portlase drive_dip: VDD dips to 1.2 V for 20 us and returns in 5 us, in-range laser, DIN high
+portlase drive_dip: VDD dips to 1.2 V for 20 us and returns in 5 us, laser anode on its own supply, DIN high
 .param monitor_gain=0.08 time_step=2n
 
 .include spice/portlase.spice

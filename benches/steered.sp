@@ -15,7 +15,7 @@ vset0 set0_sense iset0 0
 cset0 iset0 0 2p
 
 * bias block, its other outputs into the input diodes of their blocks
-xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
 xbuffer_diode ib_buffer ib_buffer 0 0 sg13_hv_nmos w=10u l=1u
 xamp_diode ib_amp ib_amp 0 0 sg13_hv_nmos w=2u l=0.6u
 xdriver_diode ib_driver ib_driver 0 0 sg13_hv_nmos w=2u l=1u

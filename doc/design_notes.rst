@@ -2,7 +2,7 @@
 Design notes
 ============
 
-portlase is built from nine leaf blocks, each a hand-written SPICE subcircuit in
+portlase is built from eleven analog leaf blocks, each a hand-written SPICE subcircuit in
 ``spice/`` on sg13_hv devices and the PDK's rppd, rhigh and cap_cmim. Devices are
 sized from the gm/ID tables in ``design/gmid/``, which ``design/gmid/gmid.py``
 generates from ngspice sweeps. The sections below give each block's circuit, its
@@ -24,6 +24,7 @@ the way, with its cause and fix.
 .. include:: design_notes/sink.rst
 .. include:: design_notes/window.rst
 .. include:: design_notes/drive_limit.rst
+.. include:: design_notes/drive_hold.rst
 .. include:: design_notes/model.rst
 
 Test sequencer

@@ -8,7 +8,8 @@ with real loads, the sequencer's timing, the CPU time of the longest run).
 Each finding came with its failing case, and the plan was fixed before design
 work started. A second reading of the plan added the drive limit and the
 set-current pin loops (R9 to R13), and a reading of the first circuit, with
-its loop bench, a weak laser and a supply dip run again, added R14 to R17.
+its loop bench, a weak laser and a supply dip run again, added R14 to R17, and a reading of the
+drive limit and the bias at power-up added R18 and R19.
 Two further cases came from reading the plan and the specification alone, P1
 and P2 below. The table keeps the result, with the test or run that covers
 each finding and what that test gave on the present design. Figures come from
@@ -222,6 +223,37 @@ under ``design/results/`` is named.
        (``design/results/input_buffer.txt``), listed in ``signoff/pending``.
        The datasheet gives pulse-width distortion at TTL levels at every
        corner from the pwd_ttl row (stretch) of the same run.
+   * - R18
+     - The ceiling at power-up and on supply return was shown only with an
+       in-range laser whose anode follows VDD. With the anode on its own
+       supply, the drive followed VDD from about 1.0 V while the loop
+       amplifier did not yet work, to 33.5 mA at ff_cold on a 5 us ramp, and
+       the supply dip peaked at 29.8 mA, 1.3 mA above I_max at ss_hot.
+     - major
+     - drive_hold: aout held low until bias_good, the ISET1 copy and a
+       supply detector are good and a 4 us delay has passed, then PD
+       clamped under a level that rises at 0.045 V/us, so the drive rises
+       at about 15 mA/us, which the limit follows
+     - peak_startup_anode and peak_dip at eta 0, 0.03 and 0.08 at every
+       corner, the locked startup row
+     - start-up with the anode up peaks at 27.9 to 28.9 mA and the dip at
+       17.0 to 28.9 mA, at most 0.5 mA above I_max; lock in 7.6 to 14.0 us
+       (``signoff sim signoff/portlase.toml startup startup_anode drive_dip``
+       at every corner, extracted core). The monitor overshoot is printed.
+   * - R19
+     - The bias started only from a supply edge. With the supply up and the
+       core stopped, zero current was a DC solution, and a bench that held
+       nbias at ground and let go left every output at 2 nA.
+     - major
+     - a level-sensitive start-up: a trickle into nbias while bias_good is
+       low, which a half copy of xdiode against a 2 uA reference turns off,
+       and bias_good as an output
+     - bias_restart and bias_sweep at every corner, the bias_previous runs
+       on the earlier block
+     - restart within 1 % in 0.27 to 0.48 us and bias_good in 0.07 to
+       0.15 us; the rising and falling supply sweeps agree within 0.0005 %
+       above 3.0 V. The earlier block never restarts
+       (``design/results/bias_previous_restart.txt``).
    * - P2
      - Nothing limited the laser current to 30 mA. A cold weak laser needs
        38.3 mA, so with DIN high the loop held it there, and with the

@@ -8,8 +8,8 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path, columns):
-    """Columns of an ngspice wrdata file, which repeats the scale before each vector."""
+def load_wrdata(path, columns):
+    """Scale and columns of an ngspice wrdata file, which repeats the scale before each vector."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -18,10 +18,26 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: expected {len(columns)} vectors, found shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
-    time = data[:, 0]
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+def read_wrdata(path, columns):
+    """Time and columns of a transient's wrdata file."""
+    time, waves = load_wrdata(path, columns)
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+    return time, waves
+
+
+def read_sweep(path, columns):
+    """Swept value and columns of a dc sweep's wrdata file, in rising order of the swept value."""
+    scale, waves = load_wrdata(path, columns)
+    steps = np.diff(scale)
+    if np.all(steps < 0):
+        return scale[::-1], {name: wave[::-1] for name, wave in waves.items()}
+    if not np.all(steps > 0):
+        raise MeasureError(f"{path}: the swept value does not change in one direction")
+    return scale, waves
 
 
 def bit_samples(time, values, bits, period, fraction=0.8, first=0):

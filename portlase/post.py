@@ -27,6 +27,12 @@ ENGAGED = 10e-6
 RELEASED = 1e-6
 SETTLED_FRACTION = 0.8
 
+# bias benches: every output, settled within 1 %, its final value over the last 0.5 us
+BIAS_OUTPUTS = ["buffer", "steering", "amp", "driver", "window", "hold"]
+BIAS_BAND = 0.01
+BIAS_FINAL_WINDOW = 0.5e-6
+SWEEP_FROM = 3.0
+
 
 def pin_currents(time, waves):
     start = max(time[-1] / 2, time[-1] - PIN_WINDOW)
@@ -82,6 +88,62 @@ def startup(time, waves):
     last = np.nonzero(outside)[0]
     lock = time[last[-1] + 1] if len(last) else time[0]
     return {"lock_us": float(lock) * 1e6, **peak_drive(time, waves)}
+
+
+def bias_restart(time, waves):
+    """Time from the bench's release of the core until every output settles and bias_good rises."""
+    release = measure.crossing(time, waves["release"], 0.5, rising=False)
+    supply = float(waves["vdd"][-1])
+    outputs = np.array([waves[name] for name in BIAS_OUTPUTS])
+    final = np.array([measure.window_average(time, output, time[-1] - BIAS_FINAL_WINDOW, time[-1])
+                      for output in outputs])
+    if not np.all(final > 0):
+        raise measure.MeasureError("an output current is not positive at the end of the run")
+
+    # the bench must have held the core off, with bias_good low
+    held = time < release
+    held_current = float(np.max(np.abs(outputs[:, held])))
+    if held_current > BIAS_BAND * np.min(final):
+        raise measure.MeasureError(f"the outputs carried {held_current * 1e9:.3g} nA while held off and end at "
+                                   f"{np.min(final) * 1e9:.3g} nA, so the core was not held off or never restarted")
+    if np.max(waves["good"][held]) > supply / 2:
+        raise measure.MeasureError("bias_good was high while the core was held off")
+    if waves["good"][-1] < 0.9 * supply:
+        raise measure.MeasureError("bias_good is not high at the end of the run")
+
+    outside = np.any(np.abs(outputs / final[:, None] - 1) > BIAS_BAND, axis=0)
+    if outside[-1]:
+        raise measure.MeasureError("an output is outside its band at the end of the run")
+    settled = time[np.nonzero(outside)[0][-1] + 1]
+    good = measure.crossing(time, waves["good"], supply / 2, rising=True, start=release)
+    return {
+        "restart_us": (settled - release) * 1e6,
+        "good_us": (good - release) * 1e6,
+        "held_na": held_current * 1e9,
+        "output_ua": float(np.mean(final)) * 1e6,
+    }
+
+
+def bias_sweep(up, down):
+    """Largest difference between the outputs of the rising and the falling supply sweep above 3.0 V."""
+    (supply, rising), (falling_supply, falling) = up, down
+    if len(supply) != len(falling_supply) or not np.allclose(supply, falling_supply):
+        raise measure.MeasureError("the two sweeps do not share their supply points")
+    above = supply >= SWEEP_FROM - 1e-9
+    if not np.any(above) or supply[-1] < SWEEP_FROM:
+        raise measure.MeasureError(f"the sweeps do not reach {SWEEP_FROM} V")
+    ups = np.array([rising[name][above] for name in BIAS_OUTPUTS])
+    downs = np.array([falling[name][above] for name in BIAS_OUTPUTS])
+    if not np.all(ups > 0):
+        raise measure.MeasureError(f"an output of the rising sweep is not positive above {SWEEP_FROM} V")
+    good = np.concatenate((rising["good"][above], falling["good"][above])) / np.tile(supply[above], 2)
+    corner = float(rising["corner"][0])
+    return {
+        "mismatch_pct": float(np.max(np.abs(downs / ups - 1))) * 100,
+        "good_min_pct": float(np.min(good)) * 100,
+        "output_ua": float(np.interp(corner, supply, np.mean(
+            [rising[name] for name in BIAS_OUTPUTS], axis=0))) * 1e6,
+    }
 
 
 def limit(time, waves):
@@ -155,28 +217,38 @@ BENCHES = {
     "drive_test": peak_drive,
     "drive_open": drive_held,
     "drive_dip": peak_drive,
+    "startup_anode": peak_drive,
+    "bias_restart": bias_restart,
 }
+
+SWEEPS = {"bias_sweep": bias_sweep}
 
 BENCH_COLUMNS = {
     "limit": COLUMNS + ["pull", "pd_sink"],
     "drive_weak": COLUMNS + ["pull", "din"],
     "drive_open": COLUMNS + ["din"],
+    "bias_restart": BIAS_OUTPUTS + ["good", "release", "vdd"],
+    "bias_sweep": BIAS_OUTPUTS + ["good", "corner"],
 }
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        sys.exit(f"usage: python3 -m portlase.post {{{','.join(BENCHES)}}} [FOLDER]")
+    names = list(BENCHES) + list(SWEEPS)
+    if len(argv) not in (2, 3) or argv[1] not in names:
+        sys.exit(f"usage: python3 -m portlase.post {{{','.join(names)}}} [FOLDER]")
     bench = argv[1]
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ["SIGNOFF_DIR"])
+    columns = BENCH_COLUMNS.get(bench, COLUMNS)
     try:
-        time, waves = measure.read_wrdata(folder / f"{bench}.txt", BENCH_COLUMNS.get(bench, COLUMNS))
-        figures = BENCHES[bench](time, waves)
+        if bench in SWEEPS:
+            figures = SWEEPS[bench](*(measure.read_sweep(folder / f"{bench}_{direction}.txt", columns)
+                                      for direction in ("up", "down")))
+        else:
+            figures = BENCHES[bench](*measure.read_wrdata(folder / f"{bench}.txt", columns))
     except measure.MeasureError as error:
         sys.exit(f"{bench}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
 
 if __name__ == "__main__":
     main(sys.argv)

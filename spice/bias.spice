@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_buffer ib_steering ib_amp ib_driver ib_window
+.subckt bias vdd vss ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good
 
 * beta multiplier
 * gm/id 12 at 10 uA, long channel for supply rejection
@@ -31,16 +31,19 @@ xout_driver odriver pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=2
 xcas_driver ib_driver cgate odriver vdd sg13_hv_pmos w=40u l=1u ng=2
 xout_window owindow pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=2
 xcas_window ib_window cgate owindow vdd sg13_hv_pmos w=40u l=1u ng=2
+xout_hold ohold pbias vdd vdd sg13_hv_pmos w=28u l=2u ng=2
+xcas_hold ib_hold cgate ohold vdd sg13_hv_pmos w=40u l=1u ng=2
 
-* start-up
-* The capacitor lifts kick with the supply, xstart then pulls pbias down into
-* nbias until the core runs and xsense discharges kick. No static current flows
-* once running.
-* 150 fF, ten times the kick node's own capacitance
-xkick vdd kick cap_cmim w=10u l=10u
-* pulls kick low once nbias is up
-xsense kick nbias vss vss sg13_hv_nmos w=2u l=1u
-* small, the core's own gain does the rest
-xstart pbias kick nbias vss sg13_hv_nmos w=1u l=1u
+* start-up and bias good
+* half a copy of xdiode against the reference, so sensed falls once the core runs
+xsense sensed nbias vss vss sg13_hv_nmos w=12u l=2u
+* reference, about 2 uA at tt from three narrow long devices in series
+xref1 sensed vss ref1 vdd sg13_hv_pmos w=0.5u l=8u
+xref2 ref1 vss ref2 vdd sg13_hv_pmos w=0.5u l=8u
+xref3 ref2 vss vdd vdd sg13_hv_pmos w=0.5u l=8u
+xgood_p bias_good sensed vdd vdd sg13_hv_pmos w=2u l=0.45u
+xgood_n bias_good sensed vss vss sg13_hv_nmos w=1u l=0.45u
+* trickle into nbias while bias_good is low
+xtrickle nbias bias_good vdd vdd sg13_hv_pmos w=0.5u l=8u
 
 .ends bias

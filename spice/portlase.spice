@@ -4,7 +4,8 @@
 .subckt portlase_core vdd vss pgnd vddl din iset1 iset0 pd ldk test tclk pass done
 + aout driver_in fvf1 pin_gate1 fvf0 pin_gate0 reg1 pass_gate1 reg0 pass_gate0 limit_aout limit_pd
 
-xbias vdd vss ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xbias vdd vss ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
+xhold vdd vss ib_hold bias_good pin_gate1 aout pd drive_hold
 xinput vdd vss din ib_buffer data data_b input_buffer
 xselect vdd vss vddl data data_b tmode_l tdata_l tmode sel_one_b sel_zero_b data_select
 xinputs vdd vss ib_steering iset1 iset0 pref mirror1 mirror0 clamp_gate
@@ -23,6 +24,8 @@ cw_ib_steering ib_steering vss 40f
 cw_ib_amp ib_amp vss 40f
 cw_ib_driver ib_driver vss 40f
 cw_ib_window ib_window vss 40f
+cw_ib_hold ib_hold vss 40f
+cw_bias_good bias_good vss 20f
 cw_data data vss 20f
 cw_data_b data_b vss 20f
 cw_tmode_l tmode_l vss 15f

@@ -141,6 +141,86 @@ class Benches(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
 
 
+class BiasBenches(unittest.TestCase):
+    FINALS = [10e-6, 10.2e-6, 9.9e-6, 10.1e-6, 10e-6, 10.04e-6]
+
+    def run_files(self, bench, files):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, (scale, vectors) in files.items():
+                write_wrdata(pathlib.Path(folder) / name, scale, vectors)
+            return subprocess.run([sys.executable, "-m", "portlase.post", bench, folder],
+                                  cwd=ROOT, capture_output=True, text=True)
+
+    def restart_waves(self, slowest=0, held=0.0, good_delay=0.2e-6):
+        """Outputs released at 1 us, each rising as 1 - exp(-t / tau), one of them with the longest tau."""
+        time = np.linspace(0, 6e-6, 6001)
+        after = np.clip(time - 1e-6, 0, None)
+        outputs = []
+        for index, final in enumerate(self.FINALS):
+            tau = 0.2e-6 if index == slowest else 0.05e-6
+            outputs.append(np.where(time < 1e-6, held, final * (1 - np.exp(-after / tau))))
+        good = np.where(time > 1e-6 + good_delay, 3.3, 0.0)
+        hold = np.where(time < 1e-6, 1.0, 0.0)
+        return time, outputs + [good, hold, np.full_like(time, 3.3)]
+
+    def test_restart_of_the_slowest_output_in_either_order(self):
+        # 1 % of the final value is reached after tau ln(100), 0.921 us for tau = 0.2 us
+        for slowest in (0, 5):
+            result = self.run_files("bias_restart", {"bias_restart.txt": self.restart_waves(slowest)})
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["restart_us"]), 0.921, delta=0.005)
+            self.assertAlmostEqual(float(figures["good_us"]), 0.2, delta=0.002)
+            self.assertAlmostEqual(float(figures["output_ua"]), 10.04, delta=0.01)
+
+    def test_restart_that_cannot_be_judged_fails(self):
+        cases = {
+            "held on": self.restart_waves(held=5e-6),
+            "no bias_good": self.restart_waves(good_delay=10e-6),
+        }
+        time, vectors = self.restart_waves()
+        cases["negative outputs"] = (time, [-vector for vector in vectors[:6]] + vectors[6:])
+        cases["bias_good high while held"] = (time, vectors[:6] + [np.full_like(time, 3.3)] + vectors[7:])
+        for name, waves in cases.items():
+            result = self.run_files("bias_restart", {"bias_restart.txt": waves})
+            self.assertNotEqual(result.returncode, 0, name)
+        self.assertNotEqual(self.run_files("bias_restart", {}).returncode, 0)
+
+    def sweep_files(self, down_scale=None, gap_at=2.0):
+        supply = np.linspace(0, 3.6, 361)
+        up = [np.clip(supply - 1, 0, None) * final for final in self.FINALS]
+        # below 3.0 V the falling sweep may take another state, which the figure leaves out
+        down = [np.where(np.abs(supply - gap_at) < 0.05, 0.5, 1.0) * vector for vector in up]
+        if down_scale is not None:
+            down[2] = down[2] * np.where(np.abs(supply - 3.3) < 1e-6, down_scale, 1.0)
+        good = supply.copy()
+        corner = np.full_like(supply, 3.3)
+        # the falling sweep is written from 3.6 V down, as ngspice writes it
+        return {"bias_sweep_up.txt": (supply, up + [good, corner]),
+                "bias_sweep_down.txt": (supply[::-1], [vector[::-1] for vector in down + [good, corner]])}
+
+    def test_sweep_mismatch_above_three_volts(self):
+        for scale, expected in ((1.02, 2.0), (0.97, 3.0)):
+            result = self.run_files("bias_sweep", self.sweep_files(scale))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+            self.assertAlmostEqual(float(figures["mismatch_pct"]), expected, places=6)
+            self.assertAlmostEqual(float(figures["good_min_pct"]), 100, places=6)
+            self.assertAlmostEqual(float(figures["output_ua"]), 2.3 * 10.04, places=6)
+
+    def test_sweep_that_cannot_be_judged_fails(self):
+        files = self.sweep_files()
+        del files["bias_sweep_down.txt"]
+        self.assertNotEqual(self.run_files("bias_sweep", files).returncode, 0)
+        files = self.sweep_files()
+        supply, vectors = files["bias_sweep_down.txt"]
+        files["bias_sweep_down.txt"] = (np.concatenate((supply[:10], supply[:-10])), vectors)
+        self.assertNotEqual(self.run_files("bias_sweep", files).returncode, 0)
+        files = self.sweep_files(gap_at=3.3)
+        result = self.run_files("bias_sweep", files)
+        self.assertIn("mismatch_pct = 50\n", result.stdout)
+
+
 class Patterns(unittest.TestCase):
     def test_prbs7_period_and_balance(self):
         bits = prbs7(254)

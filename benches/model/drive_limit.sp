@@ -3,7 +3,7 @@ model block run: drive limit pull-down and pd copy against the sink current, wit
 vdd vdd 0 {vdd}
 
 * bias block, its other outputs into diodes like their blocks' own
-xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
 xbuffer_diode ib_buffer ib_buffer 0 0 sg13_hv_nmos w=2u l=1u
 xamp_diode ib_amp ib_amp 0 0 sg13_hv_nmos w=2u l=0.6u
 xdriver_diode ib_driver ib_driver 0 0 sg13_hv_nmos w=4u l=1u

@@ -4,7 +4,7 @@ model block run: gate_driver follower transfer, gain and gate pole, loaded by th
 vdd vdd 0 {vdd}
 
 * bias block, its other outputs into diodes like their blocks' own
-xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
 xbuffer_diode ib_buffer ib_buffer 0 0 sg13_hv_nmos w=2u l=1u
 xsteering_diode ib_steering ib_steering 0 0 sg13_hv_nmos w=32u l=4u ng=2
 xamp_diode ib_amp ib_amp 0 0 sg13_hv_nmos w=2u l=0.6u

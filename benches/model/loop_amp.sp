@@ -4,7 +4,7 @@ model block run: loop_amp transfer, gain, poles, pd capacitance and noise, loade
 vdd vdd 0 {vdd}
 
 * bias block, its other outputs into diodes like their blocks' own
-xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xbias vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
 xbuffer_diode ib_buffer ib_buffer 0 0 sg13_hv_nmos w=2u l=1u
 xsteering_diode ib_steering ib_steering 0 0 sg13_hv_nmos w=32u l=4u ng=2
 xwindow_diode ib_window ib_window 0 0 sg13_hv_nmos w=10u l=1u

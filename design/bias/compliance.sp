@@ -9,8 +9,9 @@ xsteering ib_steering ib_steering 0 0 sg13_hv_nmos w=32u l=4u ng=2
 vamp ib_amp 0 pwl(0 0.8 20u 0.8 60u {vdd})
 xdriver ib_driver ib_driver 0 0 sg13_hv_nmos w=2u l=1u
 xwindow ib_window ib_window 0 0 sg13_hv_nmos w=2u l=1u
+xhold_bias ib_hold ib_hold 0 0 sg13_hv_nmos w=4u l=1u
 
-xdut vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window bias
+xdut vdd 0 ib_buffer ib_steering ib_amp ib_driver ib_window ib_hold bias_good bias
 
 .control
 save i(vamp) v(ib_amp)

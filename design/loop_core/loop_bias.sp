@@ -15,7 +15,7 @@ vlaser anode 0 {vdd}
 
 * bias block, its other outputs into diodes like their consumers'
 vbias vdd_bias 0 {vdd}
-xbias vdd_bias 0 ib_buffer ib_steering ib_amp ib_drv ib_window bias
+xbias vdd_bias 0 ib_buffer ib_steering ib_amp ib_drv ib_window ib_hold bias_good bias
 xload_buffer ib_buffer ib_buffer 0 0 sg13_hv_nmos w=2u l=1u
 xload_steering ib_steering ib_steering 0 0 sg13_hv_nmos w=2u l=1u
 xload_window ib_window ib_window 0 0 sg13_hv_nmos w=2u l=1u

@@ -20,7 +20,7 @@ cpin1 iset1 0 2p
 cpin0 iset0 0 2p
 
 * bias block, its other outputs into consumer diodes
-xbias vdd 0 ib_buffer ib ib_amp ib_driver ib_window bias
+xbias vdd 0 ib_buffer ib ib_amp ib_driver ib_window ib_hold bias_good bias
 xbuffer ib_buffer ib_buffer 0 0 sg13_hv_nmos w=2u l=1u
 xamp ib_amp ib_amp 0 0 sg13_hv_nmos w=2u l=0.6u
 xdriver ib_driver ib_driver 0 0 sg13_hv_nmos w=2u l=1u

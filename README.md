@@ -28,7 +28,9 @@ through a window comparator on the sink gate, that the laser can be served.
                                                                               GATE --> sink --> LDK (laser cathode)
 ```
 
-bias feeds every analog block from one constant-gm reference.
+bias feeds every analog block from one constant-gm reference, and drive_hold keeps
+the drive off at power-up and after a brown-out until the bias, the ISET1 copy and
+the supply are good, then lets it rise at a rate that the drive limit follows.
 
 | pin | domain | function |
 |---|---|---|

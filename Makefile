@@ -67,7 +67,7 @@ main: all
 	design/run_deck.sh --cells benches/prbs7.sp tt $(BUILD)/main
 	grep -E '^iset[01]_' $(BUILD)/main/run.log
 	$(PYTHON) -m portlase.post prbs7 $(BUILD)/main
-	$(PYTHON) -m portlase.plot prbs7 $(BUILD)/main doc/prbs7_tt.png
+	$(PYTHON) -m portlase.plot prbs7 $(BUILD)/main $(BUILD)/main/prbs7_tt.png
 
 # design runs outside the sign-off rows, recorded in design/results
 design: gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms
@@ -136,9 +136,10 @@ cpd_min: all
 	        --param monitor_gain=0.16 --param state=1 benches/loop.sp || exit 1; \
 	done
 
-# datasheet plots: the worst loop gain and the start-up on the extracted core, the test sequence
+# datasheet plots: PRBS7 at tt, the worst loop gain and the start-up on the extracted core, the test sequence
 SIM_RUNS := $(BUILD)/signoff/portlase.sim
-plots: all extracted
+plots: main extracted
+	cp $(BUILD)/main/prbs7_tt.png doc/prbs7_tt.png
 	signoff sim signoff/portlase.toml loop --corner tt
 	$(PYTHON) -m portlase.plot loop $(SIM_RUNS).loop/spec/loop/tt_monitor_gain_0.16_state_1 doc/loop_gain_tt.png
 	signoff sim signoff/portlase.toml startup --corner ss_hot

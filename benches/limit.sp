@@ -1,4 +1,4 @@
-portlase limit: I_max with a weak laser, then the pull-down current with the sink held at 26.9 mA
+portlase limit: I_max with a weak laser, then the pull-down current with the sink held at the worst in-range '1'
 .param monitor_gain=0.03
 
 .include spice/portlase.spice
@@ -21,15 +21,16 @@ vtest test_source 0 0
 vtclk tclk_source 0 0
 
 * the weak laser alone drives the sink to the limit until 2 us; then the monitor current is
-* topped up to the ISET1 pin current times (1 + servo) drive/26.9 mA, so the loop holds the sink near 26.9 mA
+* topped up to 1.03 mA times (1 + servo) drive/26.9 mA, so the loop holds the sink near
+* 26.9 mA times I(ISET1)/1.03 mA, which is what the worst in-range '1' needs at the corner's pin current
 vhold hold 0 pwl(0 0 2u 0 2.05u 1)
-bhold pd 0 i = v(hold) * (i(vset1) * (1 + v(servo)) * i(v.xlaser.vdrive) / 26.9m - i(v.xlaser.vmonitor))
+bhold pd 0 i = v(hold) * (1.03m * (1 + v(servo)) * i(v.xlaser.vdrive) / 26.9m - i(v.xlaser.vmonitor))
 
 * from 2.2 us a servo integrates the drive's error with a 200 ns time constant, so a mirror
-* error of a mismatch sample does not move the held current off 26.9 mA; its capacitor is
+* error of a mismatch sample does not move the held current off its target; its capacitor is
 * 1 pF, because a 1 F one stalled the time step at ff_hot
 vservo_on servo_on 0 pwl(0 0 2.15u 0 2.2u 1)
-bservo 0 servo i = v(servo_on) * (i(v.xlaser.vdrive) / 26.9m - 1) * 1p / 200n
+bservo 0 servo i = v(servo_on) * (i(v.xlaser.vdrive) * 1.03m / (26.9m * i(vset1)) - 1) * 1p / 200n
 cservo servo 0 1p
 
 * the isolbox p-well diode can lure newton into a false point, so the follower starts near its solution

@@ -33,11 +33,15 @@ let op_drive_ma = i(v.xlaser.vdrive) * 1e3
 let op_monitor_ua = i(v.xlaser.vmonitor) * 1e6
 echo "drive_ma = $&op_drive_ma"
 echo "monitor_ua = $&op_monitor_ua"
+let op_state = v(din_source) / v(vdd)
+let op_selected = op_state * op_iset1 + (1 - op_state) * op_iset0
+let op_monitor = i(v.xlaser.vmonitor)
 set loop_start = 1k
 set loop_stop = 3g
 set closed_probe = i(v.xlaser.vmonitor)
 .endc
 
+.include benches/models/op_locked.spice
 .include benches/models/double_injection.spice
 .control
 setplot op1

@@ -23,7 +23,9 @@ vtclk tclk_source 0 0
 save i(vdd) i(vddl) i(vset1) i(vset0)
 run
 
-* the laser anode has its own supply, so vdd and vddl carry everything else
+* the laser anode has its own supply, so vdd and vddl carry everything else; the set currents
+* (about 1.13 mA) come from the board's reference through ISET1 and ISET0 and leave through vss,
+* so they are not counted either
 meas tran idd avg i(vdd) from=1u to=13.7u
 meas tran iddl avg i(vddl) from=1u to=13.7u
 let idd_ma = -(idd + iddl) * 1e3

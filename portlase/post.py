@@ -16,10 +16,12 @@ COLUMNS = ["monitor", "iset1", "iset0", "drive"]
 LOCK_BAND = 0.05
 PIN_WINDOW = 10e-6
 
-# benches/limit.sp lets the weak laser drive the sink to the limit until 2 us, then holds it at 26.9 mA
+# benches/limit.sp lets the weak laser drive the sink to the limit until 2 us, then holds it where
+# the worst in-range '1' needs it, 26.9 mA at the tested 1.03 mA and in proportion to the ISET1 pin current
 LIMIT_WINDOW = (1.5e-6, 2.0e-6)
 HOLD_WINDOW = (3.5e-6, 4.0e-6)
-HELD_DRIVE = 26.9e-3
+WORST_ONE = 26.9e-3
+TESTED_ISET1 = 1.03e-3
 HELD_TOLERANCE = 0.002
 
 # the limit counts as engaged above this pull-down current and as let go below RELEASED
@@ -86,12 +88,15 @@ def startup(time, waves):
 
 def limit(time, waves):
     held = measure.window_average(time, waves["drive"], *HOLD_WINDOW)
-    if abs(held / HELD_DRIVE - 1) > HELD_TOLERANCE:
-        raise measure.MeasureError(f"the sink is held at {held * 1e3:.3f} mA, not at 26.9 mA")
+    target = WORST_ONE * measure.window_average(time, waves["iset1"], *HOLD_WINDOW) / TESTED_ISET1
+    if abs(held / target - 1) > HELD_TOLERANCE:
+        raise measure.MeasureError(f"the sink is held at {held * 1e3:.3f} mA, not at {target * 1e3:.3f} mA")
     imax = measure.window_average(time, waves["drive"], *LIMIT_WINDOW)
     iset1 = measure.window_average(time, waves["iset1"], *LIMIT_WINDOW)
     return {
         "held_ma": held * 1e3,
+        "held_target_ma": target * 1e3,
+        "imax_tested_ma": imax * TESTED_ISET1 / iset1 * 1e3,
         "pulldown_ua": measure.window_average(time, waves["pull"], *HOLD_WINDOW) * 1e6,
         "pd_sink_ua": measure.window_average(time, waves["pd_sink"], *HOLD_WINDOW) * 1e6,
         "imax_ma": imax * 1e3,

@@ -119,6 +119,18 @@ class Limit(unittest.TestCase):
         result, _ = run_post("limit", time, self.waves(time, held=25.5e-3))
         self.assertNotEqual(result.returncode, 0)
 
+    def test_hold_follows_the_pin_current(self):
+        # 1.06 mA in ISET1 asks for 26.9 * 1.06 / 1.03 = 27.683 mA, so 26.9 mA no longer passes
+        time = np.linspace(0, 4e-6, 4001)
+        waves = {**self.waves(time, held=27.683e-3), "iset1": np.full_like(time, 1.06e-3)}
+        result, figures = run_post("limit", time, waves)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(figures["held_target_ma"], 27.683, places=3)
+        self.assertAlmostEqual(figures["imax_tested_ma"], 28.4 * 1.03 / 1.06, places=3)
+        waves = {**self.waves(time), "iset1": np.full_like(time, 1.06e-3)}
+        result, _ = run_post("limit", time, waves)
+        self.assertNotEqual(result.returncode, 0)
+
     def test_missing_column_fails(self):
         time = np.linspace(0, 4e-6, 401)
         result, _ = run_post("limit", time, self.waves(time), columns=post.COLUMNS)

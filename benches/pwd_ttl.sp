@@ -18,7 +18,7 @@ vtest test_source 0 0
 vtclk tclk_source 0 0
 
 .options method=gear reltol=1e-4 rshunt=1e10
-.tran 0.2n 3u
+.tran 0.2n 2.3u
 
 .control
 save v(din) v(vdd) i(v.xlaser.vdrive) i(vset1) i(vset0)

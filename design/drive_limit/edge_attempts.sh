@@ -6,10 +6,7 @@ set -euo pipefail
 attempt=$1
 root=$(cd "$(dirname "$0")/../.." && pwd)
 copy=$root/build/edge_attempts/$attempt
-rm -rf "$copy"
-mkdir -p "$copy/build"
-cp -r "$root/spice" "$root/benches" "$root/design" "$root/signoff" "$root/portlase" "$copy/"
-cp -r "$root/build/rtl" "$copy/build/"
+"$root/design/copy_tree.sh" "$copy"
 
 # 1 drops the fast branch, so the slow integrator alone acts; 2 is the drive limit as built;
 # 3 doubles the input pair's tail current to 160 uA

@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings cpd_min plots limit_edge_attempts datasheet_table
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms crossings cpd_min plots limit_edge_attempts datasheet_table window_regulation window_regulation_attempts
 
 all: venv rtl
 
@@ -163,6 +163,20 @@ model_prbs: venv
 # the three designs of the drive limit run against a weak laser's '1' edge, the records of peak_weak_edge
 limit_edge_attempts: all
 	for attempt in 1 2 3; do design/drive_limit/edge_attempts.sh $$attempt || exit 1; done
+
+# the window's thresholds and sweeps, and the production test of both in-range lasers against its pd threshold
+window_regulation: all
+	TARGET=window_regulation design/record.sh window_thresholds design/window/thresholds.sp
+	TARGET=window_regulation design/record.sh window_sweep design/window/sweep.sp
+	TARGET=window_regulation design/record.sh window_start design/window/start_out.sp
+	for eta in 0.08 0.16; do \
+	    TARGET=window_regulation design/record.sh test_regulation_$$eta --cells --param monitor_gain=$$eta \
+	        design/runs/test_regulation.sp || exit 1; \
+	done
+
+# the designs of the out-of-regulation decision that failed
+window_regulation_attempts: all
+	for attempt in 0 1 2 3; do design/window/regulation_attempts.sh $$attempt || exit 1; done
 
 # the datasheet's characteristics from the last signoff run of portlase
 datasheet_table: venv

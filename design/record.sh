@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # run a deck at every corner, one ngspice each in parallel, and record its figures:
 # design/record.sh NAME [run_deck options] DECK
-# POST=BENCH adds the figures of python3 -m portlase.post BENCH
+# POST=BENCH adds the figures of python3 -m portlase.post BENCH, JOBS=N runs at most N corners at once
 set -uo pipefail
 name=$1
 shift
@@ -12,6 +12,7 @@ runs=$root/build/design/$name
 mkdir -p "$runs"
 
 for corner in $corners; do
+    while [ "$(jobs -rp | wc -l)" -ge "${JOBS:-4}" ]; do sleep 1; done
     "$root/design/run_deck.sh" "$@" "$corner" "$runs/$corner" 2> "$runs/$corner.err" &
     pids+=($!)
 done

@@ -155,11 +155,14 @@ The drive limit and the window are fixed multiples of the ISET1 pin current.
    * - window, upper decision
      - the drive limit engaged
      - I_max
+   * - window, out-of-regulation decision
+     - PD above 4/9 of VDD, 0.14 VDD above VREF
+     - 0.43 V to 0.52 V above VREF
 
 An open ISET1 pin leaves I_max at about 70 uA, so the laser stays dark. The I_max figures come from the limit bench
-of ``signoff run signoff/portlase.toml``, the thresholds with LDK at 1 V from the window design runs
-(``design/results/window_engaged.txt``) and those at 1.5 V from the model's block runs
-(``design/results/model_parameters.txt``).
+of ``signoff run signoff/portlase.toml``, the thresholds with LDK at 1 V and the PD threshold from the window
+design runs (``design/results/window_thresholds.txt``, ``make window_regulation``) and those at 1.5 V from the
+model's block runs (``design/results/model_parameters.txt``).
 
 Electrical characteristics
 ==========================
@@ -188,7 +191,7 @@ Production test
 ===============
 
 TEST high starts the sequence. The sequencer forces a '1' and then a '0' and reads IN_WINDOW, which is high while
-GATE is above the lower threshold and the drive limit is not engaged.
+GATE is above the lower threshold, the drive limit is not engaged and PD is below the out-of-regulation threshold.
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +213,9 @@ GATE is above the lower threshold and the drive limit is not engaged.
      - 7.5 us in all
 
 TEST low resets the sequencer at once. An in-range laser reads PASS high, and a weak laser, an open photodiode or
-a dead laser engages the limit at '1' and reads PASS low, both with DONE high.
+a dead laser engages the limit at '1' and reads PASS low, both with DONE high. A laser that the sink cannot serve
+below I_max, such as an open cathode or a laser whose forward voltage leaves the sink out of regulation, lets the
+monitor current fall short, so PD rises to VDD and the test reads PASS low.
 
 .. image:: test_sequence_tt.png
 

@@ -46,7 +46,7 @@ the level shifters of data_select and window.
 The '1' level is held for the start cycle and its 36 counted cycles, and the
 '0' level for its 36 cycles alone, so the '0' samples read IN_WINDOW 31 to 34
 cycles after TDATA falls, one cycle earlier than the '1' samples after TMODE
-rises. Both levels settle for more than 3 us, against some 20 ns that the
+rises. Both levels settle for more than 3 us, against some 30 ns that the
 window needs. In simulation an unknown IN_WINDOW at a sample leaves the result
 unchanged, because the comparison skips an x condition, so the benches drive
 IN_WINDOW from the first cycle.
@@ -99,6 +99,9 @@ Design failures met at integration
   used the silicon band gap, because the 1.2 V junction sits above 1.11 V.
   With a band gap of 1.6 V it falls from 1.80 V at -40 C to 1.50 V at 105 C
   (30 mA).
+- The testmode bench first bonded the laser's cathode to LDK through 1 mOhm, so that one parameter could leave it
+  open. With an in-range laser at ss_cold (eta 0.08) gmin stepping, source stepping and the transient fallback all
+  failed at the operating point. The bond is now 50 mOhm, about that of a bond wire, and every corner converges.
 - The start-up runs on 100 us and 1 ms ramps stopped at tt with 'timestep too
   small' in the isolbox junction of gate_driver when the largest time step was
   40 ns or 10 ns. With a 2 ns step, as in the 5 us bench, they finish at every

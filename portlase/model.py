@@ -17,6 +17,14 @@ LASERS = {
     "weak": 0.03,
     "open_photodiode": 0.0,
     "dead": 0.0,
+    "open_cathode": 0.08,
+    "high_forward_voltage": 0.08,
+}
+
+# most drive that a laser lets the sink carry, below what the loop asks at '1', so the sink leaves regulation
+HEADROOM = {
+    "open_cathode": 0.0,
+    "high_forward_voltage": 10e-3,
 }
 
 
@@ -116,6 +124,7 @@ class Parameters:
         self._copy_a = _table(limit, "pd_copy_a", name, len(self._copy_sink_a))
         window = _section(data, "window", name)
         self.I_window = _number(window, "threshold_a", name)
+        self.PD_threshold = _number(window, "pd_threshold_v", name)
         self.window_response = _number(window, "response_s", name)
 
         # noise densities in V/rtHz and A/rtHz
@@ -139,6 +148,8 @@ class Parameters:
             raise ParameterError(f"{name}: a gain is not positive")
         if min(self._output_pole.min(), self._fold_pole.min(), self._gate_pole.min()) <= 0:
             raise ParameterError(f"{name}: a pole is not positive")
+        if not self.VREF < self.PD_threshold < self.vdd:
+            raise ParameterError(f"{name}: the window's pd threshold is not between vref and vdd")
 
     # set currents steered into PD
     def I_pd(self, level, v_pd):
@@ -477,11 +488,51 @@ def test_drive(parameters, eta, level, time_s, start=None):
     return min(free, p.I_max), free >= p.I_max
 
 
+def _need(parameters, eta, level):
+    return parameters.threshold + (parameters.Iset1 if level else parameters.Iset0) / eta
+
+
+def out_of_regulation(parameters, laser, level, time_s):
+    """PD above the window's PD threshold, time_s after TDATA took `level`, for a laser with a headroom.
+
+    Where the level needs more drive than the headroom, the drive follows the first-order loop of
+    test_drive up to the headroom, and PD then climbs by the monitor deficit over CPD from VREF plus the
+    amplifier input at that drive. Where the other level was out of reach, PD starts at VDD: a level out of
+    reach is out of regulation at once, and a level in reach stays out until the monitor excess over its set
+    current has brought PD down to the threshold.
+    """
+    if laser not in HEADROOM:
+        return False
+    p = parameters
+    eta = LASERS[laser]
+    headroom = HEADROOM[laser]
+    i_set = p.Iset1 if level else p.Iset0
+    need = _need(p, eta, level)
+    other_reached = _need(p, eta, 1 - level) <= headroom
+    if need <= headroom:
+        if other_reached:
+            return False
+        excess = monitor(p, eta, headroom) - i_set
+        if excess <= 0:
+            return True
+        return bool(time_s < (p.vdd - p.PD_threshold) * p.CPD / excess)
+    if not other_reached:
+        return True
+    start = settle(p, eta, 1 - level).i_drive
+    rate = p.A(start) * p.Asf(start) * p.gm_eff(start) / p.CPD
+    reach_s = math.log((need - start) / (need - headroom)) / (rate * eta) if headroom > start else 0.0
+    deficit = i_set - monitor(p, eta, headroom)
+    climb_s = (p.PD_threshold - p.VREF - p.v_in(headroom)) * p.CPD / deficit
+    return bool(time_s >= reach_s + max(climb_s, 0.0))
+
+
 def in_window(parameters, laser, level, time_s):
-    """IN_WINDOW: GATE above the window's lower threshold and the drive limit not engaged.
+    """IN_WINDOW: GATE above the window's lower threshold, the drive limit not engaged and PD regulated.
 
     time_s runs from the moment TDATA took `level`; the first '1' starts as TMODE rises, when the
-    window leaves its parked state, so IN_WINDOW follows the drive one window response later.
+    window leaves its parked state, so IN_WINDOW follows the drive one window response later. For a
+    laser with a headroom, GATE follows the loop beyond the drive that the laser lets through, so the
+    lower decision reads the loop's drive and the limit sees the drive held at the headroom.
     """
     if laser not in LASERS:
         raise ValueError(f"unknown laser {laser!r}, one of {', '.join(LASERS)}")
@@ -496,5 +547,10 @@ def in_window(parameters, laser, level, time_s):
         if level == 1:
             return False
         return in_window(p, laser, 1, math.inf)
-    drive, engaged = test_drive(p, eta, level, seen)
-    return bool(drive > p.I_window and not engaged)
+    if laser in HEADROOM:
+        start = min(settle(p, eta, 1 - level).i_drive, HEADROOM[laser])
+        drive, _ = test_drive(p, eta, level, seen, start=start)
+        engaged = min(drive, HEADROOM[laser]) >= p.I_max
+    else:
+        drive, engaged = test_drive(p, eta, level, seen)
+    return bool(drive > p.I_window and not engaged and not out_of_regulation(p, laser, level, seen))

@@ -331,12 +331,17 @@ def fit_drive_limit(folder):
 
 
 def fit_window(folder, log, sink, vdd, vddl):
-    threshold = figures(log).get("threshold_v")
+    printed = figures(log)
+    threshold = printed.get("threshold_v")
     if not threshold:
         raise measure.MeasureError("window: no threshold printed")
+    pd_threshold = printed.get("pd_threshold_v")
+    if not pd_threshold or not 0 < pd_threshold[0] < vdd:
+        raise measure.MeasureError("window: no pd threshold between 0 and vdd printed")
     time, waves = read_real(folder / "window_tran.txt", ["tmode", "in_window"])
     return {"threshold_v": threshold[0],
             "threshold_a": float(np.interp(threshold[0], sink["gate_v"], sink["current_a"])),
+            "pd_threshold_v": pd_threshold[0],
             "response_s": delay(time, waves["tmode"], waves["in_window"], vdd / 2, vddl / 2)}
 
 

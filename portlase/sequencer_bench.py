@@ -15,7 +15,7 @@ RESET_TESTBENCH = TESTBENCHES / "reset_tb.sv"
 CASE_MODULE = "sequencer_cases"
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-LASERS = ("in_range_0.08", "in_range_0.16", "weak", "open_photodiode", "dead")
+LASERS = ("in_range_0.08", "in_range_0.16", "weak", "open_photodiode", "dead", "open_cathode", "high_forward_voltage")
 TCLK_PERIOD_NS = 100
 DONE_LIMIT_NS = 20000
 

@@ -14,7 +14,7 @@ xamp vdd vss ib_amp pd aout loop_amp
 xdriver vdd vss ib_driver driver_in gate gate_driver
 xsink gate ldk pgnd vss sense sink
 xlimit vdd vss pgnd ib_driver sense pin_gate1 iset1 limit_aout limit_pd engaged drive_limit
-xwindow vdd vss vddl ib_window iwin tmode gate engaged in_window window
+xwindow vdd vss vddl ib_window iwin tmode gate engaged pd in_window window
 xsequencer vddl vss test tclk in_window tmode_l tdata_l pass done sequencer
 
 * estimated wire loads
@@ -40,7 +40,7 @@ cw_aout aout vss 15f
 cw_gate gate vss 150f
 cw_sense sense vss 20f
 cw_engaged engaged vss 20f
-cw_pd pd vss 60f
+cw_pd pd vss 80f
 cw_ldk ldk vss 200f
 cw_iset1 iset1 vss 40f
 cw_iset0 iset0 vss 40f

@@ -22,6 +22,7 @@ THRESHOLD = 5e-3
 I_ZERO = 20e-3
 ISET1, ISET0 = 1.0e-3, 0.1e-3
 FAR = 1e12
+PD_THRESHOLD = 1.5
 FREQUENCY = np.logspace(4, 9, 101)
 
 
@@ -49,7 +50,7 @@ def single_pole(poles=(FAR, FAR, FAR), gm=GM):
         "sink": {"gate_v": gate.tolist(), "current_a": (I_ZERO + gm * (gate - gate_zero)).tolist(),
                  "gm_sink_a": grid, "gm_eff_s": [gm] * 3},
         "drive_limit": {"imax_a": 0.06, "sink_a": [0.0, 0.1], "pd_copy_a": [0.0, 0.0]},
-        "window": {"threshold_v": 0.5, "threshold_a": 2e-3, "response_s": 10e-9},
+        "window": {"threshold_v": 0.5, "threshold_a": 2e-3, "pd_threshold_v": PD_THRESHOLD, "response_s": 10e-9},
         "noise": {"frequency_hz": FREQUENCY.tolist(), "sink_a": grid, "input_v_rthz": [[1e-9] * 101] * 3,
                   "r2_a_rthz": [0.0] * 101, "set_one_a_rthz": [0.0] * 101, "set_zero_a_rthz": [0.0] * 101},
     }
@@ -163,6 +164,55 @@ class TestWindow(unittest.TestCase):
         for laser in ("open_photodiode", "dead"):
             self.assertFalse(model.in_window(self.parameters, laser, 1, settled))
             self.assertFalse(model.in_window(self.parameters, laser, 0, settled))
+
+    def test_lasers_out_of_regulation(self):
+        settled = 5e-6
+        for laser in ("open_cathode", "high_forward_voltage"):
+            self.assertFalse(model.in_window(self.parameters, laser, 1, settled))
+        self.assertFalse(model.in_window(self.parameters, "open_cathode", 0, settled))
+        # the '0' of 6.25 mA is within the 10 mA that the high forward voltage leaves
+        self.assertTrue(model.in_window(self.parameters, "high_forward_voltage", 0, settled))
+        for laser in ("in_range_0.08", "in_range_0.16", "weak", "dead"):
+            for level in (0, 1):
+                for time_s in (0.0, 50e-9, 1e-6, settled):
+                    self.assertFalse(model.out_of_regulation(self.parameters, laser, level, time_s))
+
+    def test_open_cathode_reads_inside_without_the_pd_decision(self):
+        with mock.patch.object(model, "out_of_regulation", return_value=False):
+            self.assertTrue(model.in_window(self.parameters, "open_cathode", 1, 5e-6))
+            self.assertTrue(model.in_window(self.parameters, "high_forward_voltage", 1, 5e-6))
+
+    def test_pd_climb_once_the_headroom_is_reached(self):
+        # from the settled '0' towards 5 mA + 1 mA / 0.08, held at 10 mA, then PD climbs by the deficit over CPD
+        eta, headroom = 0.08, 10e-3
+        start = settled_drive(eta, ISET0)
+        need = THRESHOLD + ISET1 / eta
+        rate = GAIN * FOLLOWER * GM / CPD
+        reach = math.log((need - start) / (need - headroom)) / (rate * eta)
+        v_in = (headroom - I_ZERO) / (GAIN * FOLLOWER * GM)
+        climb = (PD_THRESHOLD - 1.0 - v_in) * CPD / (ISET1 - eta * (headroom - THRESHOLD))
+        trip = reach + climb
+        self.assertFalse(model.out_of_regulation(self.parameters, "high_forward_voltage", 1, 0.98 * trip))
+        self.assertTrue(model.out_of_regulation(self.parameters, "high_forward_voltage", 1, 1.02 * trip))
+
+    def test_pd_return_after_the_other_level(self):
+        # PD comes down from VDD by the monitor excess over Iset0 at the 10 mA headroom
+        back = (3.3 - PD_THRESHOLD) * CPD / (0.08 * (10e-3 - THRESHOLD) - ISET0)
+        self.assertTrue(model.out_of_regulation(self.parameters, "high_forward_voltage", 0, 0.98 * back))
+        self.assertFalse(model.out_of_regulation(self.parameters, "high_forward_voltage", 0, 1.02 * back))
+        for level in (0, 1):
+            self.assertTrue(model.out_of_regulation(self.parameters, "open_cathode", level, 0.0))
+
+    def test_pd_threshold_outside_vref_and_vdd_fails(self):
+        for threshold in (0.9, 3.4):
+            data = single_pole()
+            data["window"]["pd_threshold_v"] = threshold
+            with self.subTest(threshold=threshold), self.assertRaises(model.ParameterError):
+                model.Parameters(data)
+        data = single_pole()
+        del data["window"]["pd_threshold_v"]
+        with self.assertRaises(model.ParameterError):
+            model.Parameters(data)
 
     def test_window_parked_until_it_responds(self):
         self.assertFalse(model.in_window(self.parameters, "in_range_0.08", 1, 5e-9))
@@ -364,7 +414,7 @@ class BlockFit(unittest.TestCase):
         tmode = np.clip((time - 20e-9) / 1e-9, 0, 1) * 3.3
         in_window = np.clip((time - 20e-9 - self.WINDOW_DELAY) / 1e-9, 0, 1) * 1.2
         write_real(folder / "window/window_tran.txt", time, [tmode, in_window])
-        logs["window"] = "threshold_v = 0.8\n"
+        logs["window"] = "threshold_v = 0.8\npd_threshold_v = 1.46\n"
         logs["sink"] = logs["gate_driver"] = ""
         return logs
 
@@ -394,13 +444,24 @@ class BlockFit(unittest.TestCase):
         window = data["window"]
         self.assertAlmostEqual(window["response_s"] / self.WINDOW_DELAY, 1, delta=1e-3)
         self.assertAlmostEqual(window["threshold_a"] / self.sink(0.8), 1, delta=1e-3)
+        self.assertEqual(window["pd_threshold_v"], 1.46)
 
         parameters = model.Parameters(data)
-        self.assertAlmostEqual(parameters.CPD, 207.06e-12 + self.C_AMP + self.C_SET, delta=1e-15)
+        self.assertAlmostEqual(parameters.CPD, 207.08e-12 + self.C_AMP + self.C_SET, delta=1e-15)
         self.assertAlmostEqual(parameters.g_pd(1), -1e-6, delta=1e-9)
         self.assertAlmostEqual(parameters.v_in(15e-3),
                                (self.VT + math.sqrt(15e-3 / self.K)) / self.ASF / self.AMP
                                + (self.VGS - 1.8) / self.AMP, delta=2e-4)
+
+    def test_missing_or_wrong_pd_threshold_fails(self):
+        corner = {"name": "tt", "temp_c": 27.0, "vdd_v": 3.3, "vddl_v": 1.2}
+        for text in ("threshold_v = 0.8\n", "threshold_v = 0.8\npd_threshold_v = 3.5\n",
+                     "threshold_v = 0.8\npd_threshold_v = garbled\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                logs = self.write_runs(folder)
+                logs["window"] = text
+                with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                    model_blocks.fit(folder, logs, corner, "tests/test_model.py")
 
     def test_missing_run_fails(self):
         corner = {"name": "tt", "temp_c": 27.0, "vdd_v": 3.3, "vddl_v": 1.2}

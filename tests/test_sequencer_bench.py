@@ -48,7 +48,7 @@ class Expectation(unittest.TestCase):
     def test_in_range_lasers_pass_and_the_others_fail(self):
         self.assertTrue(bench.expected_pass("in_range_0.08"))
         self.assertTrue(bench.expected_pass("in_range_0.16"))
-        for laser in ("weak", "open_photodiode", "dead"):
+        for laser in ("weak", "open_photodiode", "dead", "open_cathode", "high_forward_voltage"):
             self.assertFalse(bench.expected_pass(laser))
 
     def test_unknown_laser_fails(self):
@@ -57,7 +57,7 @@ class Expectation(unittest.TestCase):
 
     def test_every_corner_and_laser_and_the_drops(self):
         names = [case["name"] for case in bench.cases()]
-        self.assertEqual(len(names), 4 * 5 + 2 * 3)
+        self.assertEqual(len(names), 4 * 7 + 2 * 3)
         self.assertEqual(len(set(names)), len(names))
         for name in bench.RECORDED:
             self.assertIn(name, names)

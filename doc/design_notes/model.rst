@@ -83,19 +83,31 @@ Production test window
 ``in_window(parameters, laser, level, time_s)`` gives IN_WINDOW time_s after TDATA took the level. The drive
 follows a first-order loop, dI/dt = k (Iset - eta (I - I_th)) with k = A Asf gm_eff / CPD, from the other level's
 settled drive towards the level's need, and the drive limit holds it at I_max. IN_WINDOW is high when the drive
-lies above the window's lower threshold and the limit is not engaged, one window response after the drive. At
-the first '1', which starts as TMODE rises, it is low for that response time, because the window leaves its
-parked state.
+lies above the window's lower threshold, the limit is not engaged and PD is regulated, one window response after
+the drive. At the first '1', which starts as TMODE rises, it is low for that response time, because the window
+leaves its parked state.
 
-=================== ====== ===========================================================
-laser               eta    IN_WINDOW once settled
-=================== ====== ===========================================================
-in_range_0.08       0.08   high at '1' and '0'
-in_range_0.16       0.16   high at '1' and '0'
-weak                0.03   low at '1', where the limit engages, high at '0'
-open_photodiode     0      low at both levels, as the loop drives the sink to I_max
-dead                0      low at both levels; the laser conducts but gives no light
-=================== ====== ===========================================================
+Two lasers have a headroom, the most drive they let the sink carry: none for an open cathode, and 10 mA for a
+laser whose forward voltage leaves the sink out of regulation. The headroom lies below every corner's '1' need at
+eta 0.08 (16.7 to 27.0 mA) and above the '0' needs except that of ss_hot (15.2 mA). GATE follows the loop beyond
+the headroom, so the lower decision reads the loop's drive, while the limit sees the drive held at the headroom
+and never engages. ``out_of_regulation`` gives the PD decision. A level whose need exceeds the headroom is out of
+regulation once PD, starting at VREF plus the amplifier input at the headroom, has climbed to the window's PD
+threshold by the monitor deficit over CPD, after the drive has reached the headroom. When the other level was out
+of reach PD starts at VDD, so a level out of reach is out of regulation at once, and a level in reach stays out
+until its monitor excess over the set current has brought PD down to the threshold.
+
+==================== ====== ===========================================================
+laser                eta    IN_WINDOW once settled
+==================== ====== ===========================================================
+in_range_0.08        0.08   high at '1' and '0'
+in_range_0.16        0.16   high at '1' and '0'
+weak                 0.03   low at '1', where the limit engages, high at '0'
+open_photodiode      0      low at both levels, as the loop drives the sink to I_max
+dead                 0      low at both levels; the laser conducts but gives no light
+open_cathode         0.08   low at both levels, as PD stays at VDD
+high_forward_voltage 0.08   low at '1'; at '0' high, but low at ss_hot, where it needs 15 mA
+==================== ====== ===========================================================
 
 The drive limit's release after a limited '1' (20 to 56 ns in the drive_weak bench) is not modelled, so a weak
 laser's '0' reads inside one window response after TDATA falls. The sequencer samples after 3.2 us, long after
@@ -126,7 +138,8 @@ gm_eff           sink            slope of the sink current against its gate, ldk
 I_max, I_copy    drive_limit     sink current at which the pull-down on aout reaches 50 uA, and the PD
                                  copy's current, with steering and set_inputs supplying the reference
 I_window         window          lower threshold voltage by op, as sink current through the sink's curve
-window response  window          tmode rising to in_window rising, GATE inside
+PD threshold     window          tap of the PD threshold string by op
+window response  window          tmode rising to in_window rising, GATE and PD inside
 I_th             (laser model)   4 mA exp((T + 40)/116 K) from the bench laser's netlist
 ================ =============== ==========================================================================
 
@@ -142,10 +155,10 @@ The figures below are from ``make model_parameters`` (``design/results/model_par
 corner   R2      CPD     I_max   window  window      threshold
          (kOhm)  (pF)    (mA)    (mA)    resp. (ns)  I_th (mA)
 ======== ======= ======= ======= ======= =========== ============
-tt       141.9   207.58  28.107  2.507   12.2        7.13
-ss_hot   149.9   207.63  28.492  2.399   12.7        13.96
-ss_cold  192.2   207.60  28.407  2.415   12.8        4.00
-ff_cold  126.0   207.54  27.704  2.648   11.4        4.00
+tt       141.9   207.60  28.107  2.507   26.1        7.13
+ss_hot   149.9   207.65  28.492  2.399   28.0        13.96
+ss_cold  192.2   207.62  28.407  2.415   28.1        4.00
+ff_cold  126.0   207.56  27.704  2.648   23.7        4.00
 ======== ======= ======= ======= ======= =========== ============
 
 ======== ========= ===== ===== ======= ======== ====== ====== ======

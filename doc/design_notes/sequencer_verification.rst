@@ -45,7 +45,7 @@ the case then runs a fresh sequence to the end.
      - tt, ss_hot, ss_cold, ff_cold
      - never
      - PASS high with DONE
-   * - weak, open_photodiode, dead
+   * - weak, open_photodiode, dead, open_cathode, high_forward_voltage
      - tt, ss_hot, ss_cold, ff_cold
      - never
      - PASS low with DONE
@@ -116,14 +116,19 @@ earlier. The '1' samples read IN_WINDOW at the 32nd to 35th rising edges after T
 the 31st to 34th after TDATA fell, because the start cycle comes only before the first level. The '0' level thus
 settles for 3.1 us against 3.2 us for the '1'. This was found with a scratch Icarus testbench that holds IN_WINDOW
 low at one edge at a time, and it is not a check of either bench. The model settles within a few tens of
-nanoseconds, so neither this offset nor a window read one edge earlier changes PASS in the sequencer bench.
+nanoseconds, so neither this offset nor a window read one edge earlier changes PASS in the sequencer bench. The
+exception is the '0' of the high_forward_voltage laser, which reads inside only once PD has come down from VDD,
+0.9 us to 2.8 us after TDATA falls. Its '1' fails at every corner, so PASS stays low.
 
 Results
 -------
 
 The sequencer bench ran against ``portlase.model`` with the parameter files of all four corners. Every case gave
 its expected result, with DONE 7.48 us after TEST (TEST rising 20 ns after a TCLK edge). With the planted fault
-applied to a copy of the tree, the bench counted 8 failures, one for each weak-laser sequence that reached DONE.
+applied to a copy of the tree, the bench counted 11 failures, one for each weak-laser sequence that reached DONE
+and one for the high_forward_voltage laser at tt, ss_cold and ff_cold, whose '0' reads inside there. Without the
+window's PD decision in the model, the open_cathode and high_forward_voltage lasers read inside at '1'
+(``tests/test_model.py``), as the transistors did before that decision.
 
 .. list-table:: Present results
    :header-rows: 1
@@ -134,11 +139,11 @@ applied to a copy of the tree, the bench counted 8 failures, one for each weak-l
      - command
    * - sequencer.failures
      - at most 0
-     - 0, in 26 cases
+     - 0, in 34 cases
      - ``signoff sim signoff/portlase.toml sequencer --corner tt``
    * - sequencer.failures under the planted fault
      - more than 0
-     - 8
+     - 11
      - ``python3 -m portlase.sequencer_bench cases`` in a patched copy of the tree
    * - sequencer_reset.unknown_outputs
      - at most 0

@@ -14,7 +14,7 @@ difference flows in R2 (100 kOhm) and the external CPD (200 pF), which form the
 loop's dominant pole. The loop amplifier compares PD with VREF and drives the
 sink through a source follower until the monitor current equals the selected
 set current. A TEST pin and a tester clock run a production test that checks,
-through a window comparator on the sink gate, that the laser can be served.
+through a window on the sink gate and on PD, that the laser can be served.
 
 ## Block diagram
 

@@ -36,6 +36,11 @@ which the last 4 sample IN_WINDOW through a two-flop synchroniser. TDATA low
 repeats the 36 cycles, and DONE rises after them with PASS high only if all
 eight samples were high. The sequence takes 75 cycles, 7.5 us at 10 MHz.
 
+The testmode bench raises TEST at 0.5 us and stops at 10 us, 2 us after DONE. A sequence longer than 9.5 us
+therefore prints no done_us and fails test_time rather than passing it. Against the earlier 20 us run the bench
+gave the same pass and fail at every corner and monitor gain of the locked rows, with done_us within 0.007 %
+(``design/results/testmode_length.txt``), and a run takes about 1.9 min against 3.1 min.
+
 In ngspice the sequencer is compiled by ``ngspice vlnggen`` into a library that
 a d_cosim instance loads (``spice/sequencer.spice``). The wrapper
 ``rtl/sequencer_cosim.v`` gives it one input vector (IN_WINDOW, TCLK, TEST) and

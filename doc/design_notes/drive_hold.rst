@@ -88,12 +88,108 @@ The block alone (``make drive_hold``, ``design/results/drive_hold.txt``) runs wi
 diode at the pin current, the loop amplifier's load resistor on aout, and PD fed by about Iset1 into 200 pF and
 100 kOhm.
 
-FIGURES_BLOCK
+.. list-table:: drive_hold alone
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - aout while held (V)
+     - 0.103
+     - 0.121
+     - 0.075
+     - 0.090
+   * - supply detector trips at VDD (V)
+     - 2.18
+     - 2.18
+     - 2.40
+     - 2.14
+   * - ISET1 copy good above, share of the tested Iset1 (%)
+     - 35.9
+     - 34.9
+     - 35.2
+     - 37.1
+   * - delay from all good to release (us)
+     - 2.93
+     - 3.30
+     - 2.95
+     - 2.54
+   * - clamp level's rise (V/us)
+     - 0.046
+     - 0.039
+     - 0.044
+     - 0.056
+   * - clamp_base less its own share of VDD, clamp offset (mV)
+     - 5.0
+     - 14.6
+     - 9.6
+     - -1.0
+   * - current from VDD once released (uA)
+     - 39.5
+     - 36.9
+     - 37.4
+     - 42.8
 
 The whole chip, extracted core (``signoff sim signoff/portlase.toml startup startup_anode drive_dip --corner
 tt,ss_hot,ss_cold,ff_cold --at monitor_gain=0,0.03,0.08 -j 2``; startup at eta 0.08 only):
 
-FIGURES_CHIP
+.. list-table:: Peak drive (mA) and monitor overshoot, whole chip
+   :header-rows: 1
+
+   * - bench
+     - eta
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - startup_anode
+     - 0
+     - 28.62
+     - 28.87
+     - 28.86
+     - 27.89
+   * - startup_anode
+     - 0.03
+     - 28.45
+     - 28.79
+     - 28.69
+     - 27.98
+   * - startup_anode
+     - 0.08
+     - 20.03 (0.2 %)
+     - 27.01 (0.1 %)
+     - 17.05 (0.1 %)
+     - 19.61 (22.8 %)
+   * - drive_dip
+     - 0
+     - 28.60
+     - 28.87
+     - 28.86
+     - 28.37
+   * - drive_dip
+     - 0.03
+     - 28.45
+     - 28.79
+     - 28.69
+     - 28.31
+   * - drive_dip
+     - 0.08
+     - 20.03 (0.2 %)
+     - 27.01 (0.1 %)
+     - 17.05 (0.1 %)
+     - 22.85 (48.2 %)
+   * - startup, anode with VDD
+     - 0.08
+     - 20.03, lock 10.2 us
+     - 27.01, lock 14.0 us
+     - 17.05, lock 12.6 us
+     - 19.33, lock 7.6 us
+
+With the photodiode open or a weak laser the drive stops at the corner's I_max, and the monitor current stays
+under Iset1. The monitor overshoot of the in-range laser is given in parentheses. It is largest at ff_cold, where
+the return from the dip overshoots Iset1 by 48 % while the drive stays under 23 mA.
 
 Limitations
 -----------

@@ -7,7 +7,7 @@ PYTHON := $(ROOT)/$(VENV)/bin/python3
 # benches call python3, which must be the one with the packages
 export PATH := $(ROOT)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms startup_anode_length bias_runs drive_hold bias_previous crossings cpd_min plots limit_edge_attempts datasheet_table window_regulation window_regulation_attempts
+.PHONY: all rtl venv gmid layout extracted pictures main test clean design gate_top gate_ac loop_amp_ac steering_run pin_step startup_100us startup_1ms startup_anode_length bias_runs drive_hold bias_previous crossings cpd_min plots limit_edge_attempts ceiling_attempts datasheet_table window_regulation window_regulation_attempts
 
 all: venv rtl
 
@@ -203,6 +203,10 @@ model_prbs: venv
 # the three designs of the drive limit run against a weak laser's '1' edge, the records of peak_weak_edge
 limit_edge_attempts: all
 	for attempt in 1 2 3; do design/drive_limit/edge_attempts.sh $$attempt || exit 1; done
+
+# the three designs of a ceiling on the follower input, the same edges and the limit bench, two corners at a time
+ceiling_attempts: all
+	for attempt in 1 2 3; do design/ceiling/attempts.sh $$attempt || exit 1; done
 
 # the window's thresholds and sweeps, and the production test of both in-range lasers against its pd threshold
 window_regulation: all

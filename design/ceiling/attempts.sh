@@ -10,7 +10,7 @@ copy=$root/build/ceiling_attempts/$attempt
 case $attempt in
     1) about="the first cut of the ceiling, a fast comparator of sense, blended with a follower replica through a cap, against the drive limit's reference, pulling aout and pd" ;;
     2) about="the first cut with its threshold raised by 0.3 uA out of its input node through the 39 kOhm from sense, about 0.85 mA above I_max" ;;
-    3) about="a feed-forward ceiling, a replica of the follower and of one sink unit on the follower input, 0.6 mA above I_max against vref, a 200 uA comparator and pull-downs on aout and pd" ;;
+    3) about="a feed-forward ceiling, a replica of the follower and of one sink unit with its drain held near ldk, driven from the follower input and compared 0.5 mA above I_max against vref by a 200 uA comparator that pulls aout" ;;
     *) echo "attempt 1, 2 or 3" >&2; exit 2 ;;
 esac
 
@@ -18,6 +18,9 @@ esac
 "$root/design/copy_tree.sh" "$copy"
 patch -s -p1 -d "$copy" < "$root/design/ceiling/ports.patch"
 cp "$root/design/ceiling/attempt_$attempt"/*.spice "$copy/spice/"
+if [ -f "$root/design/ceiling/attempt_$attempt/portlase.sed" ]; then
+    sed -i -f "$root/design/ceiling/attempt_$attempt/portlase.sed" "$copy/spice/portlase.spice"
+fi
 
 # a failed corner is written into the record, so the other benches still run
 cd "$copy"

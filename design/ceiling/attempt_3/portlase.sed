@@ -1,0 +1,1 @@
+s/^\(xceiling .*\) pd ceiling$/\1 pd ldk ceiling/

@@ -137,11 +137,4 @@ Design failures met at integration
   integrating capacitor was 1 F, which held the time step near 0.1 ns at
   fast and hot and made a 4 us run take over ten minutes. A 1 pF capacitor
   with a scaled current gives the same servo in about a minute.
-- After drive_hold was added, the whole-chip operating point failed in four runs of the sign-off at tt
-  (track and limit mismatch samples, the loop bench at eta 0.16, '0', and the testmode bench with the
-  high forward voltage laser). Gmin and source stepping failed, and the transient fallback either
-  failed too or stopped with drive_hold's clamp level at 1.25 V, half-way up its slow ramp, so its PD
-  clamp was still active and a 4 us limit run crept on to the 30 minute time-out. drive_hold now gives
-  its released state (clamp, late and delay high, active and hold low) as node hints, and dynamic gmin
-  stepping finishes in all four.
 

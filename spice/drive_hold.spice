@@ -75,8 +75,4 @@ xsubtract mirror ib vss vss sg13_hv_nmos w=16u l=1u ng=4
 xmirror mirror mirror vss vss sg13_hv_nmos w=4u l=1u
 xpd_sink pd mirror vss vss sg13_hv_nmos w=80u l=1u ng=20
 
-* the released state as the operating point's first guess, because gmin and source stepping failed in
-* some whole-chip benches and the transient fallback stopped with the clamp level half-way up its ramp
-.nodeset v(clamp)=3 v(late)=3 v(active)=0 v(delay)=3 v(hold)=0
-
 .ends drive_hold

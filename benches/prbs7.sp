@@ -17,7 +17,7 @@ vtest test_source 0 0
 vtclk tclk_source 0 0
 
 .options method=gear reltol=1e-4 rshunt=1e10
-.tran 1n 13.7u
+.tran 0.5n 13.7u
 
 .control
 save i(v.xlaser.vmonitor) i(vset1) i(vset0) i(v.xlaser.vdrive)

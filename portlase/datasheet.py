@@ -22,6 +22,8 @@ CHARACTERISTICS = [
     ("ISET1 pin loop phase margin", "iset1_loop_phase_margin", "2 pF and 50 pF on the pin"),
     ("ISET0 pin loop phase margin", "iset0_loop_phase_margin", "2 pF and 50 pF on the pin"),
     ("lock time from a 5 us supply ramp", "startup", "DIN high"),
+    ("bias restart, core released with the supply up", "bias_restart", "every output within 1 %"),
+    ("bias currents, rising against falling VDD sweep", "bias_sweep_agreement", "VDD 3.0 to 3.6 V"),
     ("TEST rising to DONE", "test_time", "10 MHz tester clock"),
     ("supply current, laser drive excluded", "supply_current", "VDD and VDDL, PRBS7, 10 Mb/s, without the set currents (about 1.13 mA from the reference into VSS)"),
     ("drive limit I_max", "limit_imax", "weak laser, DIN high"),

@@ -123,7 +123,7 @@ diode at the pin current, the loop amplifier's load resistor on aout, and PD fed
      - 0.056
    * - clamp_base less its own share of VDD, clamp offset (mV)
      - 5.0
-     - 14.7
+     - 14.6
      - 9.6
      - -1.0
    * - current from VDD once released (uA)

@@ -35,7 +35,13 @@ cservo servo 0 1p
 
 * the isolbox p-well diode can lure newton into a false point, so the follower starts near its solution
 .nodeset v(xchip.gate)=1.4 v(aout)=2.2 v(xchip.ib_driver)=0.85
-.options method=gear reltol=1e-4 rshunt=1e10
+
+* drive_hold released, as after power-up, as the operating point's first guess, and finer gmin steps
+* (gminfactor 3); without them mismatch sample 27 fell to ngspice's transient fallback, which left the
+* clamp level half-way up, and the run crept on to the time-out. Sample 28 still fails its operating
+* point with them, and every set of hints and gmin factors tried left one sample without one
+.nodeset v(xchip.xhold.clamp)={vdd} v(xchip.xhold.late)={vdd} v(xchip.xhold.active)=0 v(xchip.xhold.delay)={vdd} v(xchip.xhold.hold)=0
+.options method=gear reltol=1e-4 rshunt=1e10 gminfactor=3
 .tran 0.5n 4u
 
 .control

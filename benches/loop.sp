@@ -23,7 +23,11 @@ vdin din_source 0 {state * vdd}
 vtest test_source 0 0
 vtclk tclk_source 0 0
 
-.options method=gear reltol=1e-4 rshunt=1e10
+* drive_hold released, as after power-up, as the operating point's first guess; without it gmin and
+* source stepping failed in some runs and ngspice's transient fallback stopped with the clamp level half-way up,
+* and finer gmin steps (gminfactor 3) let every case of this bench finish by gmin stepping
+.nodeset v(xchip.xhold.clamp)={vdd} v(xchip.xhold.late)={vdd} v(xchip.xhold.active)=0 v(xchip.xhold.delay)={vdd} v(xchip.xhold.hold)=0
+.options method=gear reltol=1e-4 rshunt=1e10 gminfactor=3
 
 .control
 op

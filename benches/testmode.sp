@@ -23,7 +23,12 @@ vtest test_source 0 pwl(0 0 0.5u 0 0.502u {vddl})
 vtclk tclk_source 0 pulse(0 {vddl} 0.05u 2n 2n 48n 100n)
 
 * the run ends 2 us after DONE, so a sequence longer than 9.5 us prints no done_us and fails test_time
-.options method=gear reltol=1e-4 rshunt=1e10
+* drive_hold released, as after power-up, as the operating point's first guess; without it gmin and
+* source stepping failed in some runs and ngspice's transient fallback stopped with the clamp level half-way up,
+* and finer gmin steps (gminfactor 3) let every case but one finish by gmin stepping (the fallback of the
+* high forward voltage laser at ss_hot finishes, and that laser's PD sits near VDD in any case)
+.nodeset v(xchip.xcore.xhold.clamp)={vdd} v(xchip.xcore.xhold.late)={vdd} v(xchip.xcore.xhold.active)=0 v(xchip.xcore.xhold.delay)={vdd} v(xchip.xcore.xhold.hold)=0
+.options method=gear reltol=1e-4 rshunt=1e10 gminfactor=3
 .tran 1n 10u
 
 .control

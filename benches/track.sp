@@ -16,6 +16,9 @@ edata din_source 0 data_level 0 {vdd}
 vtest test_source 0 0
 vtclk tclk_source 0 0
 
+* drive_hold released, as after power-up, as the operating point's first guess; without it gmin and
+* source stepping failed in some runs and ngspice's transient fallback stopped with the clamp level half-way up
+.nodeset v(xchip.xcore.xhold.clamp)={vdd} v(xchip.xcore.xhold.late)={vdd} v(xchip.xcore.xhold.active)=0 v(xchip.xcore.xhold.delay)={vdd} v(xchip.xcore.xhold.hold)=0
 .options method=gear reltol=1e-4 rshunt=1e10
 .tran 0.5n 2.6u
 

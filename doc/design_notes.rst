@@ -137,4 +137,18 @@ Design failures met at integration
   integrating capacitor was 1 F, which held the time step near 0.1 ns at
   fast and hot and made a 4 us run take over ten minutes. A 1 pF capacitor
   with a scaled current gives the same servo in about a minute.
+- With the level-sensitive bias start-up and drive_hold in the core, four runs of the sign-off lost their
+  operating point: a track and a limit mismatch sample, the loop bench at tt, eta 0.16, '0', and the testmode
+  bench with the high forward voltage laser at tt. Gmin and source stepping failed, and ngspice's transient
+  fallback either stopped on a time step too small or, in 10 us, left drive_hold's clamp level at 1.25 V,
+  half-way up its ramp, so the limit run crept on to the 30 minute time-out. Runs with the earlier bias and
+  bias_good held high, or with drive_hold's bias_good input held high, all converged, so the steps of
+  bias_good and of drive_hold's delay and clamp during gmin stepping are the cause. Hints of the released
+  state on drive_hold's nodes, in the benches that failed, and finer gmin steps (gminfactor 3) in the loop,
+  testmode and limit benches let them converge, except limit mismatch sample 28, which now fails its
+  operating point at once. Such hints in drive_hold's own netlist, a longer transient fallback (optran),
+  other gmin factors, hints on PD, LDK and the sense node, and a limit run that starts from a '0' each
+  left one or more runs without an operating point, so they were not kept. The operating points were
+  screened with an op-only copy of each run of the sign-off; the limit_*_mismatch rows stay listed in
+  signoff/pending until the operating point of the whole chip is made robust in drive_hold and the bias.
 

@@ -9,7 +9,9 @@ Each finding came with its failing case, and the plan was fixed before design
 work started. A second reading of the plan added the drive limit and the
 set-current pin loops (R9 to R13), and a reading of the first circuit, with
 its loop bench, a weak laser and a supply dip run again, added R14 to R17, and a reading of the
-drive limit and the bias at power-up added R18 and R19.
+drive limit and the bias at power-up added R18 and R19, and a reading of the
+production test, the limit-off rows, the supply row and the loop bench added
+R20 and R22 to R24.
 Two further cases came from reading the plan and the specification alone, P1
 and P2 below. The table keeps the result, with the test or run that covers
 each finding and what that test gave on the present design. Figures come from
@@ -254,6 +256,55 @@ under ``design/results/`` is named.
        0.15 us; the rising and falling supply sweeps agree within 0.0005 %
        above 3.0 V. The earlier block never restarts
        (``design/results/bias_previous_restart.txt``).
+   * - R20
+     - The production test passed a laser that draws no current. With the
+       laser's cathode open, the sink carried nothing, GATE rose to its top,
+       sense stayed at zero and the limit never engaged, so both levels read
+       in the window and the testmode bench gave PASS high with DONE at tt and
+       ss_hot. A laser whose forward voltage leaves the sink out of
+       regulation read the same way.
+     - blocking
+     - an out-of-regulation decision in the window: PD above 4/9 of VDD,
+       0.14 VDD above the loop amplifier's VREF, which in_window also
+       requires low
+     - test_fail_open_cathode and test_fail_forward_voltage at every corner,
+       the in-range and weak testmode rows, both lasers in the sequencer's
+       bench
+     - PASS low with DONE high at every corner for the open cathode and for a
+       laser with 2 V more forward voltage, while the in-range and weak rows
+       stay met; the sequencer's bench runs 34 cases with no failure.
+   * - R22
+     - The limit-off rows held the sink at 26.9 mA, but at 3.0 V the pins take
+       1.043 mA, so the worst in-range '1' needs about 27.0 mA.
+     - minor
+     - the limit bench holds the sink at 26.9 mA times the corner's ISET1 pin
+       current over 1.03 mA and prints the held current
+     - limit_off, limit_imax_floor and their mismatch rows
+     - the sink is held at 26.57 to 27.24 mA over the corners, where the
+       limit pulls down 0.028 to 0.086 uA, and I_max scaled to the tested
+       Iset1 is 28.03 to 28.18 mA (limit_imax_floor). The mismatch rows are
+       met in 29 of 30 samples, and sample 28 has no operating point (listed
+       in ``signoff/pending``).
+   * - R23
+     - The supply row counts VDD and VDDL, and did not say that the set
+       currents (about 1.13 mA) come from the external reference and leave
+       through VSS.
+     - minor
+     - stated beside the figure in the supply bench, the README and the
+       datasheet
+     - supply
+     - 5.34 mA at tt from VDD and VDDL, the set currents excluded.
+   * - R24
+     - A loop operating point came from ngspice's transient fallback without
+       a check. At ss_cold, eta 0.16, '0' it happened to be locked (96.3 uA).
+     - minor
+     - the loop bench stops with an error when its operating point's monitor
+       current is more than 2 % from the selected pin current
+       (``benches/models/op_locked.spice``, known-answer test
+       ``tests/test_op_locked.py``)
+     - the loop bench's 16 cases
+     - the operating point's monitor current is within 0.07 to 1.0 % of the
+       selected pin current in all 16 cases.
    * - P2
      - Nothing limited the laser current to 30 mA. A cold weak laser needs
        38.3 mA, so with DIN high the loop held it there, and with the

@@ -80,7 +80,7 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 | PASS for an in-range laser | 1 | 1 | every corner, eta 0.08 and 0.16 | signoff run, extracted core |
 | PASS low with DONE for a weak laser | 1 | 1 | every corner, eta 0.03 | signoff run, extracted core |
 | TEST to DONE | at most 20 us | 7.45 us | ff_cold | signoff run, extracted core |
-| supply current, laser drive excluded | at most 6 mA | 5.30 mA | tt | signoff run, extracted core |
+| supply current into VDD and VDDL, laser drive and the set currents (about 1.13 mA from the reference into VSS) excluded | at most 6 mA | 5.30 mA | tt | signoff run, extracted core |
 | drive limit I_max (project rows) | 26.9 to 30 mA | 27.69 to 28.53 mA | ff_cold, ss_hot | signoff run, extracted core |
 | drive limit I_max, 30 mismatch samples (project rows) | 26.9 to 30 mA | 27.50 to 28.70 mA | tt | signoff run, extracted core |
 | drive limit pull-down at 26.9 mA (project rows) | at most 1 uA | 0.12 uA, 0.13 uA in 30 mismatch samples | ff_cold, tt | signoff run, extracted core |
@@ -110,7 +110,7 @@ built yet, and the two unmet edge rows with their best figures, are listed in
 
 On a machine with the tools below, the whole loop at tt on PRBS7, with its
 extinction ratio printed and the drive and monitor currents plotted to
-`doc/prbs7_tt.png`, is
+`build/main/prbs7_tt.png`, is
 
     make main
 
@@ -127,12 +127,14 @@ sequencer bench imports cocotb from that environment.
 
 Other targets record design runs in `design/results` or write the datasheet's
 plots: `make design`, `make crossings`, `make cpd_min`, `make model_parameters`,
-`make model_prbs`, `make limit_edge_attempts`, `make plots`, `make pictures` and
+`make model_prbs`, `make limit_edge_attempts`, `make ceiling_attempts`,
+`make window_regulation`, `make bias_previous`, `make plots`, `make pictures` and
 `make sequencer_flow`. The datasheet is `doc/datasheet.rst`, and
 `doc/design_notes.rst` and `doc/design_review.rst` hold the design notes and the
 review.
 
-The plot below is the one `make main` writes (schematic, tt, eta 0.08).
+The plot below is the one `make main` writes (schematic, tt, eta 0.08), which
+`make plots` copies to `doc/`.
 
 ![drive and monitor current on PRBS7 at tt](doc/prbs7_tt.png)
 

@@ -20,6 +20,12 @@ sink through a source follower until the monitor current equals the selected set
 the sink current across its degeneration, Kelvin to PGND, and pulls the amplifier output down once it passes
 I_max.
 
+At power-up and on the return from a supply dip, drive_hold keeps the amplifier output low until the bias is good,
+the ISET1 copy carries current and VDD is above 2.1 to 2.4 V, then waits about 3 us and lets PD rise under
+a clamp level that climbs at about 0.045 V/us, so the drive rises at a rate that the drive limit follows. The bias starts
+from any state with the supply up, since a trickle into its core runs until a copy of the core current turns it
+off.
+
 ::
 
    DIN --> input_buffer --> data_select --> steering ==Iset1 or Iset0==> PD --+-- CPD 200 pF, photodiode
@@ -167,7 +173,7 @@ model's block runs (``design/results/model_parameters.txt``).
 Electrical characteristics
 ==========================
 
-The tables come from ``signoff run signoff/portlase.toml`` (in ``bash .ci/run`` of a clean clone of commit 56ff877) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
+The tables come from ``signoff run signoff/portlase.toml`` (in ``bash .ci/run`` of a clean clone of commit 1051b2a) at the corners tt (3.3 V, 27 C), ss_hot (3.0 V,
 105 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the drawn core (loop_amp and steering) extracted
 for capacitance and the other blocks as schematics, and are written by ``python3 -m portlase.datasheet`` from that
 run's values (``make datasheet_table``). Min and max are taken over every run of the row, and typ is
@@ -182,10 +188,19 @@ rail-to-rail levels. The TTL row is printed only and gates nothing.
 
 The two '0' to '1' edge rows of the drive limit are above 30 mA. The limit's loop catches a slow rise within a
 fraction of a milliampere, but a weak laser's edge rises at about 1 mA/ns and passes I_max before the limit acts.
+Three designs of a ceiling on the follower input were tried beside the limit (``make ceiling_attempts``), and none
+kept both edges under 30 mA without drawing current from an in-range '1', so the product has none.
 
-Monitor overshoot on the start-up ramp (``startup`` bench, same run) is 0.2 % at tt, 0.1 % at ss_hot, 18.6 % at
-ss_cold and 0.4 % at ff_cold. In the supply dip (VDD from its corner value to 1.2 V for 20 us and back in 5 us)
-it is 18.4 % at tt and 21.4 % at ss_hot, with the drive at most 29.8 mA.
+The mismatch rows of the drive limit have 29 of 30 samples, because sample 28 finds no operating point (see the
+design notes). In the other 29, I_max is 27.50 to 28.76 mA and the pull-down at the worst in-range '1' 0.036 to
+0.110 uA.
+
+Monitor overshoot with an in-range laser (eta 0.08) on the start-up ramp (``startup`` bench, same run) is 0.24 % at
+tt, 0.08 % at ss_hot, 0.10 % at ss_cold and 20.5 % at ff_cold, and 22.8 % at ff_cold with the laser anode already
+up (``startup_anode``). In the supply dip (VDD from its corner value to 1.2 V for 20 us and back in 5 us) it is 0.24 %
+at tt, 0.08 % at ss_hot, 0.10 % at ss_cold and 48.2 % at ff_cold. The drive stays at most 28.9 mA (ss_hot, eta 0) in
+all of them, because drive_hold releases the drive at a rate that the limit follows. A weak or missing monitor
+current (eta 0.03 or 0) never reaches Iset1, and the drive then rests at I_max.
 
 Production test
 ===============

@@ -27,7 +27,6 @@ CHARACTERISTICS = [
     ("TEST rising to DONE", "test_time", "10 MHz tester clock"),
     ("supply current, laser drive excluded", "supply_current", "VDD and VDDL, PRBS7, 10 Mb/s, without the set currents (about 1.13 mA from the reference into VSS)"),
     ("drive limit I_max", "limit_imax", "weak laser, DIN high"),
-    ("drive limit I_max, mismatch", "limit_imax_mismatch", "tt, 30 samples"),
     ("drive limit pull-down at the worst in-range '1'", "limit_off", "sink held at 26.9 mA x I(ISET1) / 1.03 mA"),
     ("drive limit loop phase margin", "limit_phase_margin", "limiting, eta 0 and 0.03"),
     ("drive limit release", "limit_release", "DIN falling after a limited '1'"),

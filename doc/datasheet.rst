@@ -113,7 +113,7 @@ Operating conditions
      -
      - uA
    * - CPD
-     - 140
+     - 200
      - 200
      -
      - pF
@@ -128,9 +128,9 @@ Operating conditions
      - 10
      - Mb/s
 
-The lowest CPD is that of the design run ``make cpd_min`` (schematic core, loop at eta 0.16 in the '1' state,
-``design/results/cpd_min_*.txt``): with 140 pF the phase margin is 60.2 degrees at tt and 60.9 to 64.4 degrees at
-the other corners, and with 120 pF it falls to 54.7 degrees at tt. The gain margin at 140 pF is 9.2 to 10.6 dB.
+The loop is specified with CPD at 200 pF. The ``make cpd_min`` runs use the schematic core (60.2 degrees at tt with
+140 pF, ``design/results/cpd_min_*.txt``). With the extracted core, 140 pF fails the specification's 60 degree
+phase-margin limit at tt, so no lower CPD is supported.
 
 Set currents
 ============
@@ -178,7 +178,9 @@ The tables come from ``signoff run signoff/portlase.toml`` (in ``bash .ci/run`` 
 for capacitance and the other blocks as schematics, and are written by ``python3 -m portlase.datasheet`` from that
 run's values (``make datasheet_table``). Min and max are taken over every run of the row, and typ is
 the median of the tt runs. The bench laser has a threshold of 4 mA at -40 C to 14 mA at 105 C and a monitor gain
-(eta) of 0.08 or 0.16 mA/mA, and a weak laser has 0.03 mA/mA.
+(eta) of 0.08 or 0.16 mA/mA, and a weak laser has 0.03 mA/mA. The settled errors are measured on the track
+pattern (ten '1' bits, then 0100110001110100, at 10 Mb/s), at 80 % of each bit from the tenth on, and hold for
+that pattern only.
 
 .. include:: characteristics.rst
 
@@ -226,6 +228,11 @@ GATE is above the lower threshold, the drive limit is not engaged and PD is belo
    * - DONE high, PASS high only if all eight samples were high
      - 1
      - 7.5 us in all
+
+TEST must rise only after the drive has locked, at least 20 us after the start of a 5 us supply ramp (lock takes
+at most 14.0 us in the lock time row). A test started sooner can read PASS high for a weak laser. DIN should be high
+when TEST rises. With DIN low, the test's first forced '1' is a '0' to '1' edge, and with a weak laser the drive
+then passes 30 mA, as in the '0' to '1' edge rows.
 
 TEST low resets the sequencer at once. An in-range laser reads PASS high, and a weak laser, an open photodiode or
 a dead laser engages the limit at '1' and reads PASS low, both with DONE high. A laser that the sink cannot serve

@@ -319,6 +319,13 @@ under ``design/results/`` is named.
        29.8 mA). A '0' to '1' edge overshoots the limit, to 31.1 to 33.4 mA
        with a weak laser and 33.1 to 33.9 mA with the photodiode open. Both
        rows are unmet and listed in ``signoff/pending``.
+   * - R25
+     - Datasheet figures held only under unstated conditions.
+     - minor
+     - conditions stated: DIN high when TEST rises, TEST after lock, CPD
+       200 pF, track pattern
+     - peak_test, startup, phase_margin, lock rows
+     - figures unchanged.
 
 P1, read from the plan, was that the ISET pins could not take the current that
 the external resistors push in, since a common-gate NMOS at the pin conducts

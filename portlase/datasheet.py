@@ -4,10 +4,10 @@ import sys
 
 # label, row, conditions
 CHARACTERISTICS = [
-    ("settled '1' monitor error", "lock_one", "eta 0.08 and 0.16"),
-    ("settled '0' monitor error", "lock_zero", "eta 0.08 and 0.16"),
-    ("settled '1' error, mismatch", "lock_one_mismatch", "tt, eta 0.08, 30 samples"),
-    ("settled '0' error, mismatch", "lock_zero_mismatch", "tt, eta 0.08, 30 samples"),
+    ("settled '1' monitor error", "lock_one", "track pattern, eta 0.08 and 0.16"),
+    ("settled '0' monitor error", "lock_zero", "track pattern, eta 0.08 and 0.16"),
+    ("settled '1' error, mismatch", "lock_one_mismatch", "track pattern, tt, eta 0.08, 30 samples"),
+    ("settled '0' error, mismatch", "lock_zero_mismatch", "track pattern, tt, eta 0.08, 30 samples"),
     ("extinction ratio, PRBS7, lowest '1' over highest '0'", "er_prbs7_low", "eta 0.08 and 0.16"),
     ("extinction ratio, PRBS7, highest '1' over lowest '0'", "er_prbs7_high", "eta 0.08 and 0.16"),
     ("extinction ratio, 1000000000, lowest", "er_sparse_low", "eta 0.08 and 0.16"),
@@ -32,7 +32,7 @@ CHARACTERISTICS = [
     ("drive limit release", "limit_release", "DIN falling after a limited '1'"),
     ("peak drive, weak laser, DIN high", "peak_weak", "normal mode"),
     ("peak drive, weak laser, '0' to '1' edge", "peak_weak_edge", "normal mode"),
-    ("peak drive, weak laser, production test", "peak_test", "test mode"),
+    ("peak drive, weak laser, production test", "peak_test", "test mode, DIN high when TEST rises"),
     ("peak drive, open photodiode", "peak_open", "DIN high"),
     ("peak drive, open photodiode, '0' to '1' edge", "peak_open_edge", "normal mode"),
     ("peak drive on the start-up ramp", "peak_startup", "in-range laser"),

@@ -58,12 +58,12 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 
 | figure | limit | worst | where | source |
 |---|---|---|---|---|
-| settled '1' error at tt | at most 5 % | 0.444 % | tt | signoff run, extracted core |
-| settled '0' error at tt | at most 5 % | 0.704 % | tt | signoff run, extracted core |
-| settled '1' error, every corner | at most 5 % | 0.546 % | ff_cold, eta 0.08 | signoff run, extracted core |
-| settled '0' error, every corner | at most 5 % | 1.55 % | ss_hot, eta 0.08 | signoff run, extracted core |
-| settled '1' error, 30 mismatch samples | at most 5 % | 1.28 % | tt, eta 0.08 | signoff run, extracted core |
-| settled '0' error, 30 mismatch samples | at most 5 % | 1.44 % | tt, eta 0.08 | signoff run, extracted core |
+| settled '1' error at tt | at most 5 % | 0.444 % | tt, track pattern | signoff run, extracted core |
+| settled '0' error at tt | at most 5 % | 0.704 % | tt, track pattern | signoff run, extracted core |
+| settled '1' error, every corner | at most 5 % | 0.546 % | ff_cold, eta 0.08, track pattern | signoff run, extracted core |
+| settled '0' error, every corner | at most 5 % | 1.55 % | ss_hot, eta 0.08, track pattern | signoff run, extracted core |
+| settled '1' error, 30 mismatch samples | at most 5 % | 1.28 % | tt, eta 0.08, track pattern | signoff run, extracted core |
+| settled '0' error, 30 mismatch samples | at most 5 % | 1.44 % | tt, eta 0.08, track pattern | signoff run, extracted core |
 | extinction ratio, PRBS7, lowest | at least 9.85 dB | 10.30 dB | ff_cold, eta 0.08 | signoff run, extracted core |
 | extinction ratio, PRBS7, highest | at most 10.85 dB | 10.43 dB | ss_hot, eta 0.08 | signoff run, extracted core |
 | extinction ratio, 1000000000, lowest | at least 9.85 dB | 10.31 dB | ff_cold, eta 0.08 | signoff run, extracted core |
@@ -89,7 +89,7 @@ the drawn blocks alone, `signoff run signoff/loop_amp.toml` and
 | drive limit I_max referred to the tested Iset1 (project row) | at least 26.9 mA | 28.03 mA | ff_cold | signoff run, extracted core |
 | drive limit pull-down with the sink at 26.9 mA x I(ISET1) / 1.03 mA (project rows) | at most 1 uA | 0.086 uA, 0.11 uA in 29 mismatch samples | ff_cold, tt | signoff run, extracted core |
 | drive limit loop phase margin (project row) | at least 60 deg | 63.8 deg | ff_cold, photodiode open | signoff run, extracted core |
-| peak drive, weak laser, open photodiode, test, start-up, supply dip (project rows) | at most 30 mA | 28.9 mA | ss_hot, eta 0, start-up with the anode up and supply dip | signoff run, extracted core |
+| peak drive, weak laser, open photodiode, test (test mode, DIN high when TEST rises), start-up, supply dip (project rows) | at most 30 mA | 28.9 mA | ss_hot, eta 0, start-up with the anode up and supply dip | signoff run, extracted core |
 | peak drive after a '0' to '1' edge, weak laser (project row) | at most 30 mA | 33.4 mA, unmet | ss_hot | signoff run, extracted core |
 | peak drive after a '0' to '1' edge, open photodiode (project row) | at most 30 mA | 33.9 mA, unmet | tt | signoff run, extracted core |
 | model against transistors, settled '1' | at most 1 % | 0.267 % | ff_cold, eta 0.08 | signoff run, model bench on the extracted core |

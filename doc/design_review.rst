@@ -322,9 +322,10 @@ under ``design/results/`` is named.
    * - R25
      - Datasheet figures held only under unstated conditions.
      - minor
-     - conditions stated: DIN high when TEST rises, TEST after lock, CPD
-       200 pF, track pattern
-     - peak_test, startup, phase_margin, lock rows
+     - stated: DIN high when TEST rises, TEST after lock, CPD 200 pF,
+       track pattern
+     - no bench runs them; peak_test, startup, phase_margin and lock
+       rows hold as stated
      - figures unchanged.
 
 P1, read from the plan, was that the ISET pins could not take the current that

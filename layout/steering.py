@@ -406,7 +406,7 @@ def draw_steering(library):
 
     # vss: the dump drains and the cap bottoms from the right spine
     vss_left, vss_right = columns["vss"]
-    vss_level = ring1[1] - 2.0
+    vss_level = ring1[1] - 1.9  # 0.33 above top0_stack: Metal3 beside a line wider than 0.39 um keeps 0.24
     column("vss", vss_level)
     drop = pair0_ring[2] + 1.0
     rect(cell, "metal3", vss_left, vss_level, drop + 0.4, vss_level + 0.4)

@@ -107,7 +107,8 @@ the common-gate devices) are still to be drawn.
 .. image:: ../layout_steering.png
 
 The picture is made from the GDS by
-``klayout -zz -r layout/picture.py -rd gds=build/layout/steering.gds -rd png=doc/layout_steering.png -rd width=800``.
+``klayout -zz -r layout/picture.py -rd gds=build/layout/steering.gds -rd png=doc/layout_steering.png``
+(``make pictures``, 640 pixels wide).
 
 Floorplan
 ~~~~~~~~~
@@ -207,6 +208,10 @@ Layout failures
 * When the driver rows were narrowed, the vss column moved left and its Metal2 jog to xdump0 crossed the drain plate
   of xpd0 and the xout0 drain strips, shorting vss to pd. vss now reaches xdump0 through a Metal4 drop right of the
   Iset0 switches.
+* The 0.4 um vss track on Metal3 between the Iset1 and Iset0 rings lay 0.23 um from the 1.7 um via stack that joins
+  the Iset0 ring to the top plate of the top0 filter, along the stack's whole 1.7 um. M3.e asks for 0.24 um beside a
+  line wider than 0.39 um over a run of more than 1.0 um. The kit's KLayout deck (run_drc.py, deep and flat)
+  reported no error on that layout. The track now lies 0.1 um higher, 0.33 um from the stack.
 
 Design failures
 ---------------
